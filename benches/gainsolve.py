@@ -1,0 +1,34 @@
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from radix import solve, spice, stagebench  # noqa: E402
+
+
+def main():
+    header, netlist, folder = spice.environment()
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+
+    delta = stagebench.deltas(folder / "delta", header, netlist, vddd)
+    print("delta_k (unit capacitors): " + ", ".join(f"{name} {delta[name]:.4f}" for name in solve.CONFIGS))
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}",
+                                   header, netlist, delta, vddd) for stage in (1, 2, 3)}
+        stages = {stage: job.result() for stage, job in jobs.items()}
+
+    for stage, found in stages.items():
+        gains = ", ".join(f"{name} {found['gains'][name]:.6f}" for name in solve.CONFIGS)
+        print(f"stage {stage}: gains {gains}")
+        print(f"stage {stage}: R_AB {found['ratio_ab']:.6f}, R_CD {found['ratio_cd']:.6f}, "
+              f"A {found['solution'].amplifier_gain:.2f}, x {found['solution'].parasitic:.3f}")
+        print(f"stage {stage}: solved {found['solution'].gain:.6f}, direct {found['direct']:.6f}, "
+              f"error {found['error_pct']:+.4f} %, toggled S {found['toggle_pct']:.4f} % from static")
+    print(f"error_pct = {max(abs(found['error_pct']) for found in stages.values()):.5f}")
+    print(f"toggle_pct = {max(found['toggle_pct'] for found in stages.values()):.5f}")
+
+
+if __name__ == "__main__":
+    main()

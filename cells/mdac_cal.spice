@@ -1,0 +1,85 @@
+.subckt mdac_cal vinp vinn sump sumn outp outn refp refn vcm vcmi rst rstb t12 t3 t4 c1i c1ib c1o c1ob
++ c2i c2ib c2z c2zb c2dp c2dpb c2dm c2dmb c3i c3ib c3o c3ob c4i c4ib c4z c4zb c4dp c4dpb c4dm c4dmb vddd vss
+
+* p half: c1 and c2 of four units, c3 and c4 of one unit (cu = 50 fF)
+xc1p1 top12p bot1p cap_cmim w=5.77u l=5.77u
+xc1p2 top12p bot1p cap_cmim w=5.77u l=5.77u
+xc1p3 top12p bot1p cap_cmim w=5.77u l=5.77u
+xc1p4 top12p bot1p cap_cmim w=5.77u l=5.77u
+xc2p1 top12p bot2p cap_cmim w=5.77u l=5.77u
+xc2p2 top12p bot2p cap_cmim w=5.77u l=5.77u
+xc2p3 top12p bot2p cap_cmim w=5.77u l=5.77u
+xc2p4 top12p bot2p cap_cmim w=5.77u l=5.77u
+xc3p top3p bot3p cap_cmim w=5.77u l=5.77u
+xc4p top4p bot4p cap_cmim w=5.77u l=5.77u
+
+* top plates onto the summing node; nmos is enough at vcmi
+xtop12p top12p t12 sump vss sg13_lv_nmos w=8u l=0.13u ng=2 ; in the feedback path of 8 cu
+xtop3p top3p t3 sump vss sg13_lv_nmos w=2u l=0.13u ; one unit
+xtop4p top4p t4 sump vss sg13_lv_nmos w=2u l=0.13u
+xresetp sump rst vcmi vss sg13_lv_nmos w=2u l=0.13u ; opens first, bottom-plate sampling
+
+* bottom plates; mid-rail levels need boosted gates at 1.08 V
+xin1p vinp bot1p c1i c1ib vddd vss bootsw
+xfb1p outp bot1p c1o c1ob vddd vss bootsw
+xin2p vinp bot2p c2i c2ib vddd vss bootsw
+xzero2p vcm bot2p c2z c2zb vddd vss bootsw
+xin3p vinp bot3p c3i c3ib vddd vss bootsw
+xfb3p outp bot3p c3o c3ob vddd vss bootsw
+xpark3p bot3p t12 refn vss sg13_lv_nmos w=1u l=0.13u ; parked while b is not selected
+xin4p vinp bot4p c4i c4ib vddd vss bootsw
+xzero4p vcm bot4p c4z c4zb vddd vss bootsw
+
+* reference switches; +1 pulls refp on this side
+xrefp2p bot2p c2dpb refp vddd sg13_lv_pmos w=4u l=0.13u ; 0.8 V leaves 0.28 V of overdrive at slow
+xrefn2p bot2p c2dm refn vss sg13_lv_nmos w=2u l=0.13u
+xrefp4p bot4p c4dpb refp vddd sg13_lv_pmos w=1u l=0.13u
+xrefn4p bot4p c4dm refn vss sg13_lv_nmos w=0.5u l=0.13u
+
+cwsump sump vss 3f ; wire
+cwoutp outp vss 5f ; wire
+cwtopp top12p vss 2f ; wire
+
+* n half: c1 and c2 of four units, c3 and c4 of one unit (cu = 50 fF)
+xc1n1 top12n bot1n cap_cmim w=5.77u l=5.77u
+xc1n2 top12n bot1n cap_cmim w=5.77u l=5.77u
+xc1n3 top12n bot1n cap_cmim w=5.77u l=5.77u
+xc1n4 top12n bot1n cap_cmim w=5.77u l=5.77u
+xc2n1 top12n bot2n cap_cmim w=5.77u l=5.77u
+xc2n2 top12n bot2n cap_cmim w=5.77u l=5.77u
+xc2n3 top12n bot2n cap_cmim w=5.77u l=5.77u
+xc2n4 top12n bot2n cap_cmim w=5.77u l=5.77u
+xc3n top3n bot3n cap_cmim w=5.77u l=5.77u
+xc4n top4n bot4n cap_cmim w=5.77u l=5.77u
+
+* top plates onto the summing node; nmos is enough at vcmi
+xtop12n top12n t12 sumn vss sg13_lv_nmos w=8u l=0.13u ng=2 ; in the feedback path of 8 cu
+xtop3n top3n t3 sumn vss sg13_lv_nmos w=2u l=0.13u ; one unit
+xtop4n top4n t4 sumn vss sg13_lv_nmos w=2u l=0.13u
+xresetn sumn rst vcmi vss sg13_lv_nmos w=2u l=0.13u ; opens first, bottom-plate sampling
+
+* bottom plates; mid-rail levels need boosted gates at 1.08 V
+xin1n vinn bot1n c1i c1ib vddd vss bootsw
+xfb1n outn bot1n c1o c1ob vddd vss bootsw
+xin2n vinn bot2n c2i c2ib vddd vss bootsw
+xzero2n vcm bot2n c2z c2zb vddd vss bootsw
+xin3n vinn bot3n c3i c3ib vddd vss bootsw
+xfb3n outn bot3n c3o c3ob vddd vss bootsw
+xpark3n bot3n t12 refn vss sg13_lv_nmos w=1u l=0.13u ; parked while b is not selected
+xin4n vinn bot4n c4i c4ib vddd vss bootsw
+xzero4n vcm bot4n c4z c4zb vddd vss bootsw
+
+* reference switches; +1 pulls refn on this side
+xrefp2n bot2n c2dmb refp vddd sg13_lv_pmos w=4u l=0.13u ; 0.8 V leaves 0.28 V of overdrive at slow
+xrefn2n bot2n c2dp refn vss sg13_lv_nmos w=2u l=0.13u
+xrefp4n bot4n c4dmb refp vddd sg13_lv_pmos w=1u l=0.13u
+xrefn4n bot4n c4dp refn vss sg13_lv_nmos w=0.5u l=0.13u
+
+cwsumn sumn vss 3f ; wire
+cwoutn outn vss 5f ; wire
+cwtopn top12n vss 2f ; wire
+
+* output short while sampling
+xshortn outp rst outn vss sg13_lv_nmos w=2u l=0.13u
+xshortp outp rstb outn vddd sg13_lv_pmos w=4u l=0.13u
+.ends

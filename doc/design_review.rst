@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it by hand and with small behavioural models,
+ran no circuit simulation, and reported only faults they could show. A second review of the plan added the
+cases numbered S1 to S5. Every case is listed with the change it caused and the test or run that covers it.
+Where that test comes with a part not built yet, the row says so, and the part is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With nominal radix-2 weights and 40 dB amplifiers (A = 100, x = 1 to 2) the codes differ from an ideal
+       quantizer by 1.0 to 1.35 LSB rms at typical, 1.9 LSB at 35 dB.
+     - breaks convert_typical
+     - The typical row uses stage 1 to 3 weights from the gains solved on transistors at that corner, and
+       the nominal-weight figure is printed beside it.
+     - convert bench: ``ideal_rms_lsb`` and ``nominal_rms_lsb``
+   * - R2
+     - Gains near 1.95 leave about 228 levels. Rounding the corrected sum to eight bits quantizes twice and
+       costs 1 to 2 dB of SNDR.
+     - breaks sndr
+     - The correction keeps two fractional bits (code[9:0]) and rounds once.
+     - ``radix.pipeline.output_word`` and its tests; the bit-exact check against the RTL comes with the
+       calibration engine (pending)
+   * - R3
+     - A quarter-width reference pair on refp/refn is steered at ss, -40 C: threshold 114 to 169 mV
+       against 100 mV.
+     - breaks comparator_offset_high and _low
+     - Thresholds come from rppd ladder taps, and the comparator's threshold pair equals its signal pair.
+     - offset rows (30 samples) and the project rows offset_systematic_high and _low (every corner, 20 mV)
+   * - R4
+     - Summing-node switch parasitics differ between configurations, and C3's switch joins in D: 5 fF moves
+       the solved gain by -0.2 to -0.36 %.
+     - breaks gain_solve
+     - The solve carries a fixed parasitic delta_k per configuration, taken from the netlist by an AC run of
+       mdac_cal at the corner.
+     - gainsolve bench, which prints the delta_k it used
+   * - R5
+     - If B only just settles to 0.1 %, C and D settle to 2.5e-4 and 5.4e-4 and bias R_CD.
+     - breaks gain_solve at slow
+     - Every configuration is to settle to 2e-4 at slow in the 23 ns window.
+     - settle bench, printing every configuration's error
+   * - R6
+     - k and s launched from one clock edge change inside a sample of one parity.
+     - breaks sndr in silicon
+     - stage_logic takes k and s into flip-flops on the rising edge of its own early sampling phase.
+     - gainsolve run that toggles S every sample (``toggle_pct``); logic bench assertions come with the
+       calibration engine (pending)
+   * - R7
+     - Output offset differs between configurations, so sums of back-end codes are biased.
+     - breaks sndr
+     - Accumulate abs(code - m_k) with a running mean per configuration.
+     - comes with the calibration engine and the model (pending)
+   * - R8
+     - With gain 1.25 in C and D the back-end step is 1.6 LSB input-referred, SNDR 44.8 dB while K = 1.
+     - breaks sndr if K = 1 recurs
+     - K = 1 runs once per stage at start-up.
+     - comes with the model bench (pending)
+   * - R9
+     - cap_cmim with m = 4 shares one mismatch draw.
+     - breaks gain_solve_mismatch
+     - Every unit capacitor is its own instance.
+     - ``tests/test_cells.py`` fails on an m on any cap_cmim in cells/; gain_solve_mismatch
+   * - R10
+     - 200 uA per calibrated amplifier cannot give 120 MHz crossover with 60 deg at slow.
+     - costs margin
+     - 260 uA in stages 1 and 2.
+     - stability, settling and analog_power rows
+   * - R11
+     - Estimator targets of 3e-4 and 7e-4 cost 0.27 % per stage.
+     - costs margin
+     - Targets 2.2e-4 (R_CD) and 5e-4 (R_AB).
+     - comes with the model bench (pending)
+   * - R12
+     - Long offset ramps and gain runs put CI at 31 to 50 minutes.
+     - costs margin
+     - Offset by successive approximation; one period per configuration and level after warm-up.
+     - CI wall time recorded with the results table
+   * - R13
+     - 23 ns phases with 1 ns non-overlap add to 48 ns, not 50.
+     - cosmetic
+     - 24 ns phases.
+     - clkgen in every stage bench
+   * - S1
+     - After start-up A and B alternate every sample. A 2.5 MHz tone (fs/8) gives A and B different input
+       sets, and the engine reads R_AB = 1.47 where it is 1.01. A noise-like input needs far longer
+       accumulation than 2^20 samples shared by 12 configurations.
+     - breaks calibration on real signals
+     - The engine is to toggle S in blocks of pseudo-random length and to accumulate until a noise-like
+       input meets 2.2e-4 on R_CD.
+     - comes with the calibration engine: logic bench with a 2.5 MHz tone and a noise-like input (pending)
+   * - S2
+     - OTA offset reaches the residue as (8 + x)/4 in A and 2 + x in B, so alternating A and B turns a 4 mV
+       offset into an fs/2 tone of about 1.5 mV.
+     - breaks sndr
+     - The output correction is to subtract each configuration's offset, from the differences of m_k, and
+       the model is to carry a 3-sigma OTA offset from a mismatch run.
+     - comes with the calibration engine and the model (pending)
+   * - S3
+     - k and s launched on the clock edge that starts phi1 race the latches of stages 1 and 3.
+     - breaks calibration
+     - k and s are taken on the rising edge of each stage's early sampling phase, and the engine is to
+       launch them on the edge that starts that stage's amplify phase, half a period ahead. The benches
+       launch them that way.
+     - gainsolve toggled run; the constrained path comes with the engine's flow (pending)
+   * - S4
+     - With a quiet input the accumulators hold zero or a few counts, and the engine loads a meaningless
+       gain.
+     - breaks calibration
+     - The engine is to load a solution only if every accumulator passes a set minimum and the result is
+       plausible, and to keep the last weights otherwise.
+     - comes with the calibration engine: a silent-input case in the logic bench (pending)
+   * - S5
+     - With zero input both halves are alike, so ripple moves them together and the supply bench passes by
+       symmetry.
+     - hides supply_ripple failures
+     - The psrr bench runs near-full-scale residues of both signs, 24 samples walking through every
+       ripple phase, and a mismatch run.
+     - psrr bench; the project row supply_ripple_mismatch

@@ -1,0 +1,79 @@
+import numpy as np
+
+from radix import pipeline, spice, stagebench, waves
+
+RECORD = 64
+CYCLES = 7
+WARMUP = 4
+LATENCY = 4
+AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
+DECISIONS = [f"d{stage}{side}" for stage in range(1, 7) for side in "hl"] + ["fh", "fm", "fl"]
+
+
+def input_frequency():
+    return CYCLES / (RECORD * stagebench.PERIOD)
+
+
+def deck(preamble, vddd, record=RECORD):
+    """Whole converter in configuration A converting a coherent sine."""
+    frequency = input_frequency()
+    stop = stagebench.START + (WARMUP + record + LATENCY) * stagebench.PERIOD
+    first = stagebench.START + WARMUP * stagebench.PERIOD
+    loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
+    saved = " ".join(f"v({name})" for name in DECISIONS)
+    return f"""* whole converter, coherent sine
+{preamble}
+{stagebench.supplies()}
+vinp inpsrc 0 sin(0.6 {AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g})
+rinp inpsrc vinp 50
+vinn innsrc 0 sin(0.6 {-AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g})
+rinn innsrc vinn 50
+vconfig config 0 {vddd}
+rconfig config sel 100
+xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
+{loads}
+.tran 1n {stop:.6g} 0 2n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}
+print supply_current
+wrdata convert.txt v(vinp) v(vinn) v(phi1e) v(phi2e) {saved}
+.endc
+.end
+"""
+
+
+def decisions(table, vddd, record=RECORD):
+    """Input at each stage 1 sampling edge, and each stage's bits for that sample."""
+    time = table["time"]
+    half = vddd / 2
+    falls = {
+        1: waves.crossings(time, table["v(phi1e)"], half, "fall"),
+        0: waves.crossings(time, table["v(phi2e)"], half, "fall"),
+    }
+    first = stagebench.START + WARMUP * stagebench.PERIOD
+    edges = falls[1][falls[1] > first][:record]
+    if len(edges) < record:
+        raise ValueError(f"{len(edges)} sampling edges for {record} samples")
+    vin = waves.value_at(time, table["v(vinp)"] - table["v(vinn)"], edges)
+    bits = {}
+    when = edges
+    for stage in range(1, 8):
+        if stage > 1:
+            when = waves.first_after(falls[stage % 2], when)
+        # a decision is read in the middle of the amplify phase that uses it
+        read = when + stagebench.PERIOD / 4
+        names = [f"d{stage}h", f"d{stage}l"] if stage < 7 else ["fh", "fm", "fl"]
+        for name in names:
+            bits[name] = (waves.value_at(time, table[f"v({name})"], read) > half).astype(int)
+    return vin, bits
+
+
+def codes(bits, gains):
+    digits = np.column_stack([pipeline.stage_digit(bits[f"d{stage}h"], bits[f"d{stage}l"])
+                              for stage in range(1, 7)])
+    flash = pipeline.flash_value(bits["fh"], bits["fm"], bits["fl"])
+    return pipeline.eight_bit(pipeline.output_word(pipeline.reconstruct(digits, flash, gains)))

@@ -1,0 +1,224 @@
+import numpy as np
+
+from radix import solve, spice, waves
+
+PERIOD = 50e-9
+# the clock starts once the bias has settled after the supply ramp
+START = 2e-6
+LEVELS = (0.16, 0.36)
+SWITCH = {"A": (0, 1), "B": (0, 0), "C": (1, 0), "D": (1, 1)}
+STAGE_CURRENT = {1: "ib1", 2: "ib2", 3: "ib3"}
+
+SUPPLY_TEXT = """vsupa supa 0 pwl(0 0 10n {{vdd}})
+vripple supa supar sin(0 {ripple:.6g} {ripple_frequency:.6g} {start:.6g})
+rsupa supar supa1 1
+lsupa supa1 vdda 1n
+vsupd supd 0 pwl(0 0 10n {{vddd}})
+rsupd supd supd1 1
+lsupd supd1 vddd 1n
+vrefp refpsrc 0 0.8
+rrefp refpsrc refp 10
+vrefn refnsrc 0 0.4
+rrefn refnsrc refn 10
+vclk clksrc 0 pulse(0 {{vddd}} 2u 150p 150p {high:.6g} {period:.6g})
+rclk clksrc clk 100
+xclock clk phi1 phi1e phi2 phi2e vddd 0 clkgen
+xbias vdda 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
+xladder refp refn vcm t50 t55 t65 t70 0 ladder"""
+
+
+def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6):
+    """Ramped supplies, bench references, clock through its source resistance, and the shared blocks."""
+    return SUPPLY_TEXT.format(high=period / 2 - 0.15e-9, period=period, ripple=ripple,
+                              ripple_frequency=ripple_frequency, start=START)
+
+
+def phases(stage):
+    """(sampling, early sampling, amplify) phase nets of a stage."""
+    return ("phi1", "phi1e", "phi2") if stage % 2 else ("phi2", "phi2e", "phi1")
+
+
+def sampling_start(stage, sample, period=PERIOD):
+    return START + sample * period + (0 if stage % 2 else period / 2)
+
+
+def pwl(points, edge=150e-12):
+    """PWL text holding each (time, value) from its time on, with real edges."""
+    text = [f"0 {points[0][1]:.6g}"]
+    for (time, value), (_, previous) in zip(points[1:], points[:-1]):
+        if value != previous:
+            text.append(f"{time:.6g} {previous:.6g} {time + edge:.6g} {value:.6g}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0):
+    """Stage under test with the next stage as load, one (config, level) per sample."""
+    sample_phase, early, amplify = phases(stage)
+    launch = [(max(sampling_start(stage, index, period) - 0.4 * period, 0.0), config, level)
+              for index, (config, level) in enumerate(sequence)]
+    plus = pwl([(time, 0.6 + level / 2) for time, _, level in launch])
+    minus = pwl([(time, 0.6 - level / 2) for time, _, level in launch])
+    kwave = pwl([(time, SWITCH[config][0] * vddd) for time, config, _ in launch])
+    swave = pwl([(time, SWITCH[config][1] * vddd) for time, config, _ in launch])
+    nxt = stage + 1
+    load_phases = " ".join(phases(nxt))
+    if nxt <= 3:
+        load = (f"xload outp outn loadp loadn refp refn vcm vcmi t55 t65 ib{nxt} {load_phases} 0 vddd "
+                f"loadh loadl vdda vddd 0 stage_cal")
+    else:
+        load = (f"xload outp outn loadp loadn refp refn vcm vcmi t55 t65 ib{nxt} {load_phases} "
+                f"loadh loadl vdda vddd 0 stage_plain")
+    stop = START + (len(sequence) + 1) * period + 5e-9
+    return f"""* stage {stage} gain sequence
+{preamble}
+{supplies(period, ripple)}
+vinp inpsrc 0 {plus}
+rinp inpsrc inp 100
+vinn innsrc 0 {minus}
+rinn innsrc inn 100
+vk ksrc 0 {kwave}
+rk ksrc k 100
+vs ssrc 0 {swave}
+rs ssrc s 100
+xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl vdda vddd 0 stage_cal
+{load}
+.tran 1n {stop:.6g} 0 2n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+rusage all
+wrdata sequence.txt v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phi2e) v(dh) v(dl)
+.endc
+.end
+"""
+
+
+def residues(table, stage, count, vddd, period=PERIOD):
+    """Per sample: input at its sampling edge, residue when the next stage samples, decision bits."""
+    time = table["time"]
+    half = vddd / 2
+    own = "v(phi1e)" if stage % 2 else "v(phi2e)"
+    other = "v(phi2e)" if stage % 2 else "v(phi1e)"
+    edges = waves.crossings(time, table[own], half, "fall")
+    edges = edges[edges > START + 0.1 * period][:count]
+    if len(edges) < count:
+        raise ValueError(f"stage {stage}: {len(edges)} sampling edges for {count} samples")
+    reads = waves.first_after(waves.crossings(time, table[other], half, "fall"), edges)
+    before = reads - 50e-12
+    vin = waves.value_at(time, table["v(inp)"] - table["v(inn)"], edges)
+    vout = waves.value_at(time, table["v(outp)"] - table["v(outn)"], before)
+    high = waves.value_at(time, table["v(dh)"], before) > half
+    low = waves.value_at(time, table["v(dl)"], before) > half
+    return vin, vout, high, low
+
+
+def gains(vin, vout, high, low, sequence, first):
+    """Gain of each (config, tag) from its two levels; both levels must give digit +1."""
+    found = {}
+    for index in range(first, len(sequence), 2):
+        config, level = sequence[index]
+        config2, level2 = sequence[index + 1]
+        if config != config2 or level == level2:
+            raise ValueError("samples must come in pairs of one configuration")
+        if not (high[index] and low[index] and high[index + 1] and low[index + 1]):
+            raise ValueError(f"configuration {config}: a comparator did not give +1 at the test levels")
+        found.setdefault(config, []).append((vout[index + 1] - vout[index]) / (vin[index + 1] - vin[index]))
+    return found
+
+
+DELTA_CONTROLS = {"A": (1, 0, 0), "B": (0, 1, 1), "C": (1, 0, 1), "D": (1, 1, 1)}
+
+
+def delta_deck(preamble, vddd):
+    """Summing-node capacitance of mdac_cal in each configuration's amplify phase, in unit capacitors."""
+    forced = "\n".join(f"vbottom{cap}{side} xm.bot{cap}{side} 0 0.6" for cap in range(1, 5) for side in "pn")
+    runs = []
+    for config in solve.CONFIGS:
+        t12, t3, t4 = DELTA_CONTROLS[config]
+        runs.append(f"alter vt12 dc = {t12 * vddd}\nalter vt3 dc = {t3 * vddd}\n"
+                    f"alter vt4 dc = {t4 * vddd}\nrun\n"
+                    f"let units{config.lower()} = -imag(i(vsum)) / -imag(i(vunit))\nprint units{config.lower()}")
+    body = "\n".join(runs)
+    return f"""* summing-node capacitance by configuration
+{preamble}
+vsupd vddd 0 {{vddd}}
+vcm vcm 0 0.6
+vrefp refp 0 0.8
+vrefn refn 0 0.4
+vcmi vcmi 0 0.3
+vsum sump 0 dc 0.3 ac 1
+vsumn sumn 0 0.3
+vt12 t12 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+{forced}
+xm vcm vcm sump sumn vcm vcm refp refn vcm vcmi 0 vddd t12 t3 t4 0 vddd 0 vddd
++ 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vddd 0 mdac_cal
+xunit unit 0 cap_cmim w=5.77u l=5.77u
+vunit unit 0 dc 0 ac 1
+.ac lin 1 1meg 1meg
+.control
+{body}
+.endc
+.end
+"""
+
+
+def parse_prints(log, names):
+    values = {}
+    for name in names:
+        hits = [line for line in log.splitlines() if line.strip().startswith(name + " =")]
+        if len(hits) != 1:
+            raise ValueError(f"{name}: {len(hits)} values printed")
+        values[name] = float(hits[0].split("=")[1])
+    return values
+
+
+def deltas(folder, header, netlist, vddd):
+    """delta_k: summing-node capacitance beyond the nominal capacitors, in unit capacitors."""
+    log = spice.run(delta_deck(spice.preamble(header, netlist), vddd), folder, "delta")
+    units = parse_prints(log, [f"units{config.lower()}" for config in solve.CONFIGS])
+    return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
+
+
+GAIN_SEQUENCE = ([("A", LEVELS[0])] * 4
+                 + [(config, level) for config in solve.CONFIGS for level in LEVELS]
+                 + [("A", LEVELS[0]), ("B", LEVELS[0]), ("A", LEVELS[1]), ("B", LEVELS[1])])
+STATIC_FIRST = 4
+TOGGLE_FIRST = 12
+
+
+def toggled_pairs(vin, vout, high, low):
+    """Gains of A and B from the run that toggles S every sample: samples A1 B1 A2 B2."""
+    base = TOGGLE_FIRST
+    if not all(high[base:base + 4]) or not all(low[base:base + 4]):
+        raise ValueError("a comparator did not give +1 in the toggled run")
+    gain_a = (vout[base + 2] - vout[base]) / (vin[base + 2] - vin[base])
+    gain_b = (vout[base + 3] - vout[base + 1]) / (vin[base + 3] - vin[base + 1])
+    return gain_a, gain_b
+
+
+def measure_stage(stage, folder, header, netlist, delta, vddd):
+    """Solve the gain of one calibrated stage from its four configurations on transistors."""
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain"))
+    spice.run(sequence_deck(preamble, stage, GAIN_SEQUENCE, vddd), folder, f"stage{stage}")
+    table = waves.read_wrdata(folder / "sequence.txt")
+    (folder / "sequence.txt").rename(folder / f"stage{stage}.txt")
+    vin, vout, high, low = residues(table, stage, len(GAIN_SEQUENCE), vddd)
+    static = gains(vin[:TOGGLE_FIRST], vout[:TOGGLE_FIRST], high, low, GAIN_SEQUENCE[:TOGGLE_FIRST], STATIC_FIRST)
+    measured = {config: values[0] for config, values in static.items()}
+    ratio_ab = measured["A"] / measured["B"]
+    ratio_cd = measured["C"] / measured["D"]
+    solution = solve.solve(ratio_ab, ratio_cd, delta)
+    toggled = toggled_pairs(vin, vout, high, low)
+    return {
+        "gains": measured,
+        "ratio_ab": ratio_ab,
+        "ratio_cd": ratio_cd,
+        "solution": solution,
+        "direct": measured["A"],
+        "error_pct": 100 * (solution.gain - measured["A"]) / measured["A"],
+        "toggle_pct": 100 * max(abs(toggled[0] / measured["A"] - 1), abs(toggled[1] / measured["B"] - 1)),
+    }
