@@ -3,26 +3,38 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from radix import converter, pipeline, spectrum, spice, stagebench, waves  # noqa: E402
 
 
+# the whole converter costs about 4 CPU-hours a corner, so CI runs it at typical only
+CORNERS = ("tt",)
+
+
 def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in CORNERS:
+        print(f"convert: the whole converter is not run at corner {corner!r} in this bench; "
+              "code_rms_lsb also needs the model, which is not built")
+        sys.exit(1)
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # stage gains solved on transistors at this corner
     delta = stagebench.deltas(folder / "delta", header, netlist, vddd)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain", "flash", "adc"))
+    with ThreadPoolExecutor(max_workers=3 + converter.CHUNKS) as pool:
         jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}",
-                                   header, netlist, delta, vddd) for stage in (1, 2, 3)}
-        # the converter runs beside the three stage benches
-        preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain", "flash", "adc"))
-        converter_job = pool.submit(spice.run, converter.deck(preamble, vddd), folder / "adc", "convert")
+                                   header, netlist, delta, vddd, False) for stage in (1, 2, 3)}
+        # the converter chunks run beside the three stage benches
+        chunks = [pool.submit(spice.run, converter.deck(preamble, vddd, chunk), folder / f"adc{chunk}", "convert")
+                  for chunk in range(converter.CHUNKS)]
         stages = {stage: job.result() for stage, job in jobs.items()}
-        log = converter_job.result()
+        logs = [job.result() for job in chunks]
 
     solved = [stages[stage]["solution"].gain for stage in (1, 2, 3)] + [2.0] * 3
     for stage in (1, 2, 3):
@@ -30,9 +42,11 @@ def main():
         print(f"stage {stage}: solved gain {found['solution'].gain:.5f}, direct {found['direct']:.5f}, "
               f"A {found['solution'].amplifier_gain:.1f}, x {found['solution'].parasitic:.3f}")
 
-    current = stagebench.parse_prints(log, ["supply_current"])["supply_current"]
-    table = waves.read_wrdata(folder / "adc" / "convert.txt")
-    vin, bits = converter.decisions(table, vddd)
+    current = np.mean([stagebench.parse_prints(log, ["supply_current"])["supply_current"] for log in logs])
+    parts = [converter.decisions(waves.read_wrdata(folder / f"adc{chunk}" / "convert.txt"), vddd)
+             for chunk in range(converter.CHUNKS)]
+    vin = np.concatenate([part[0] for part in parts])
+    bits = {name: np.concatenate([part[1][name] for part in parts]) for name in parts[0][1]}
     ideal = pipeline.ideal_code(vin)
     calibrated = converter.codes(bits, solved)
     nominal = converter.codes(bits, [2.0] * 6)

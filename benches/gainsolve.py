@@ -5,10 +5,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from radix import solve, spice, stagebench  # noqa: E402
+from radix import figures, solve, spice, stagebench  # noqa: E402
 
 
 def main():
+    if os.environ.get("SIGNOFF_SEED"):
+        # three stage benches a sample, about 25 CPU-minutes, do not fit CI ten times over
+        print("gainsolve: mismatch samples are not run in this bench; see signoff/pending")
+        sys.exit(1)
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
 
@@ -26,7 +30,7 @@ def main():
               f"A {found['solution'].amplifier_gain:.2f}, x {found['solution'].parasitic:.3f}")
         print(f"stage {stage}: solved {found['solution'].gain:.6f}, direct {found['direct']:.6f}, "
               f"error {found['error_pct']:+.4f} %, toggled S {found['toggle_pct']:.4f} % from static")
-    print(f"error_pct = {max(abs(found['error_pct']) for found in stages.values()):.5f}")
+    print(f"error_pct = {figures.worst_magnitude(found['error_pct'] for found in stages.values()):.5f}")
     print(f"toggle_pct = {max(found['toggle_pct'] for found in stages.values()):.5f}")
 
 

@@ -1,18 +1,20 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from radix import spice, stagebench, waves  # noqa: E402
+from radix import figures, spice, stagebench, waves  # noqa: E402
 
 # near-full-scale residues of both signs; 7 MHz against 20 MS/s walks the ripple through every phase
 LEVEL = 0.35
-SAMPLES = 24
-SEQUENCE = [("A", LEVEL)] * 4 + [("A", LEVEL if index % 2 == 0 else -LEVEL) for index in range(SAMPLES)]
-FIRST = 4
+SAMPLES = 20
+# two levels of one digit first, for the stage gain
+GAIN_LEVEL = 0.25
+SEQUENCE = ([("A", LEVEL)] * stagebench.WARMUP + [("A", GAIN_LEVEL), ("A", LEVEL)]
+            + [("A", LEVEL if index % 2 == 0 else -LEVEL) for index in range(SAMPLES)])
+FIRST = stagebench.WARMUP + 2
 RIPPLE = 0.025
 
 
@@ -27,14 +29,18 @@ def run(folder, header, netlist, vddd, ripple):
 def main():
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    vin, quiet, _, _ = run(folder / "quiet", header, netlist, vddd, 0.0)
-    _, rippled, _, _ = run(folder / "ripple", header, netlist, vddd, RIPPLE)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        quiet_job = pool.submit(run, folder / "quiet", header, netlist, vddd, 0.0)
+        ripple_job = pool.submit(run, folder / "ripple", header, netlist, vddd, RIPPLE)
+        vin, quiet, _, _ = quiet_job.result()
+        _, rippled, _, _ = ripple_job.result()
 
-    gain = (quiet[FIRST] - quiet[FIRST + 1]) / (vin[FIRST] - vin[FIRST + 1])
-    shift = np.abs(rippled[FIRST:] - quiet[FIRST:]) / gain
-    print(f"stage gain {gain:.5f}; shift at positive residues {1e3 * shift[0::2].max():.4f} mV, "
-          f"at negative {1e3 * shift[1::2].max():.4f} mV (input-referred)")
-    print(f"residue_shift_mv = {1e3 * shift.max():.5f}")
+    gain = figures.stage_gain(vin, quiet, FIRST - 2, FIRST - 1)
+    positive = figures.ripple_shift(gain, quiet[FIRST::2], rippled[FIRST::2], 0)
+    negative = figures.ripple_shift(gain, quiet[FIRST + 1::2], rippled[FIRST + 1::2], 0)
+    print(f"stage gain {gain:.5f}; input-referred shift {1e3 * positive:.4f} mV at positive residues, "
+          f"{1e3 * negative:.4f} mV at negative")
+    print(f"residue_shift_mv = {1e3 * figures.ripple_shift(gain, quiet, rippled, FIRST):.5f}")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,16 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from radix import solve, spice, stagebench, waves  # noqa: E402
+from radix import figures, solve, spice, stagebench, waves  # noqa: E402
 
 # residues of at least half scale, both signs, in every configuration
 LEVELS = {"A": 0.35, "B": 0.35, "C": 0.15, "D": 0.15}
-SEQUENCE = [("A", LEVELS["A"])] * 4 + [(name, sign * LEVELS[name]) for name in solve.CONFIGS for sign in (1, -1)]
-FIRST = 4
+SEQUENCE = [("A", LEVELS["A"])] * stagebench.WARMUP + [(name, sign * LEVELS[name]) for name in solve.CONFIGS for sign in (1, -1)]
+FIRST = stagebench.WARMUP
 # the reference run amplifies five times as long
 LONG = 5
 
@@ -25,15 +26,17 @@ def run(folder, header, netlist, vddd, period):
 def main():
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    _, normal, _, _ = run(folder / "normal", header, netlist, vddd, stagebench.PERIOD)
-    _, final, _, _ = run(folder / "long", header, netlist, vddd, LONG * stagebench.PERIOD)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        normal_job = pool.submit(run, folder / "normal", header, netlist, vddd, stagebench.PERIOD)
+        long_job = pool.submit(run, folder / "long", header, netlist, vddd, LONG * stagebench.PERIOD)
+        _, normal, _, _ = normal_job.result()
+        _, final, _, _ = long_job.result()
 
-    worst = {}
+    errors, worst = figures.settling_errors(normal, final, SEQUENCE, FIRST)
     for index in range(FIRST, len(SEQUENCE)):
         name, level = SEQUENCE[index]
-        error = 100 * abs(normal[index] - final[index]) / abs(final[index])
-        print(f"configuration {name}, input {level:+.2f} V: residue {final[index]:+.5f} V, error {error:.5f} %")
-        worst[name] = max(worst.get(name, 0.0), error)
+        print(f"configuration {name}, input {level:+.2f} V: residue {final[index]:+.5f} V, "
+              f"error {errors[index]:.5f} %")
     print("per configuration: " + ", ".join(f"{name} {worst[name]:.5f} %" for name in solve.CONFIGS))
     print(f"error_pct = {max(worst.values()):.5f}")
 

@@ -1,4 +1,4 @@
-.subckt mdac_cal vinp vinn sump sumn outp outn refp refn vcm vcmi rst rstb t12 t3 t4 c1i c1ib c1o c1ob
+.subckt mdac_cal vinp vinn sump sumn outp outn refp refn vcm vcmi rst rstb t12 t3 t4 c1i c1ib c1o c1ob c1z c1zb
 + c2i c2ib c2z c2zb c2dp c2dpb c2dm c2dmb c3i c3ib c3o c3ob c4i c4ib c4z c4zb c4dp c4dpb c4dm c4dmb vddd vss
 
 * p half: c1 and c2 of four units, c3 and c4 of one unit (cu = 50 fF)
@@ -22,6 +22,7 @@ xresetp sump rst vcmi vss sg13_lv_nmos w=2u l=0.13u ; opens first, bottom-plate 
 * bottom plates; mid-rail levels need boosted gates at 1.08 V
 xin1p vinp bot1p c1i c1ib vddd vss bootsw
 xfb1p outp bot1p c1o c1ob vddd vss bootsw
+xzero1p vcm bot1p c1z c1zb vddd vss bootsw
 xin2p vinp bot2p c2i c2ib vddd vss bootsw
 xzero2p vcm bot2p c2z c2zb vddd vss bootsw
 xin3p vinp bot3p c3i c3ib vddd vss bootsw
@@ -61,6 +62,7 @@ xresetn sumn rst vcmi vss sg13_lv_nmos w=2u l=0.13u ; opens first, bottom-plate 
 * bottom plates; mid-rail levels need boosted gates at 1.08 V
 xin1n vinn bot1n c1i c1ib vddd vss bootsw
 xfb1n outn bot1n c1o c1ob vddd vss bootsw
+xzero1n vcm bot1n c1z c1zb vddd vss bootsw
 xin2n vinn bot2n c2i c2ib vddd vss bootsw
 xzero2n vcm bot2n c2z c2zb vddd vss bootsw
 xin3n vinn bot3n c3i c3ib vddd vss bootsw

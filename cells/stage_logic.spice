@@ -1,4 +1,4 @@
-.subckt stage_logic k s dh dl ps pse pa latch rst rstb t12 t3 t4 c1i c1ib c1o c1ob c2i c2ib c2z c2zb
+.subckt stage_logic k s dh dl ps pse pa latch rst rstb t12 t3 t4 c1i c1ib c1o c1ob c1z c1zb c2i c2ib c2z c2zb
 + c2dp c2dpb c2dm c2dmb c3i c3ib c3o c3ob c4i c4ib c4z c4zb c4dp c4dpb c4dm c4dmb vddd vss
 * k and s taken at the start of this stage's own sampling phase
 xflopk kq pse k vddd vddd vss sg13g2_dfrbpq_1
@@ -20,11 +20,14 @@ xlatch latch pse vddd vss sg13g2_inv_1
 xrstb rstb pse vddd vss sg13g2_inv_1
 xrst rst rstb vddd vss sg13g2_inv_1
 
-* c1: samples in a, feedback otherwise
+* c1: samples in a, feeds back in a, c and d, reset to vcm while c and d sample
+* Every bootstrapped switch opens once a period, else its boost capacitor is never recharged.
 xc1ib c1ib ps cfga vddd vss sg13g2_nand2_1
 xc1i c1i c1ib vddd vss sg13g2_inv_1
-xc1ob c1ob pa cfga vddd vss sg13g2_nor2b_1
+xc1ob c1ob pa t12 vddd vss sg13g2_nand2_1
 xc1o c1o c1ob vddd vss sg13g2_inv_1
+xc1zb c1zb ps kq vddd vss sg13g2_nand2_1
+xc1z c1z c1zb vddd vss sg13g2_inv_1
 
 * c2: samples in a, c, d and carries the dac
 xc2ib c2ib ps t12 vddd vss sg13g2_nand2_1

@@ -6,4 +6,5 @@ xmdac vinp vinn sump sumn outp outn refp refn vcm vcmi rst rstb c1i c1ib c1o c1o
 xota sumn sump outp outn vcm ib ps pa vdda vss ota_plain
 xcmphigh vinp vinn t65 t55 latch dh dhb vdda vss cmp
 xcmplow vinp vinn t55 t65 latch dl dlb vdda vss cmp
+xdecap vdda vddd vss decap
 .ends

@@ -4,7 +4,9 @@ from radix import pipeline, spice, stagebench, waves
 
 RECORD = 64
 CYCLES = 7
-WARMUP = 4
+# the record runs as parallel chunks, each with its own warm-up
+CHUNKS = 8
+WARMUP = 2
 LATENCY = 4
 AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
 DECISIONS = [f"d{stage}{side}" for stage in range(1, 7) for side in "hl"] + ["fh", "fm", "fl"]
@@ -14,39 +16,40 @@ def input_frequency():
     return CYCLES / (RECORD * stagebench.PERIOD)
 
 
-def deck(preamble, vddd, record=RECORD):
-    """Whole converter in configuration A converting a coherent sine."""
+def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS):
+    """Whole converter in configuration A converting samples chunk*record on of a coherent sine."""
     frequency = input_frequency()
+    # the sine is advanced so that sample n of every chunk sees what it would in one long run
+    phase = 360 * frequency * chunk * record * stagebench.PERIOD % 360
     stop = stagebench.START + (WARMUP + record + LATENCY) * stagebench.PERIOD
     first = stagebench.START + WARMUP * stagebench.PERIOD
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
     saved = " ".join(f"v({name})" for name in DECISIONS)
     return f"""* whole converter, coherent sine
 {preamble}
-{stagebench.supplies()}
-vinp inpsrc 0 sin(0.6 {AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g})
+{stagebench.supplies(clock="clkgen")}
+vinp inpsrc 0 sin(0.6 {AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g} 0 {phase:.8g})
 rinp inpsrc vinp 50
-vinn innsrc 0 sin(0.6 {-AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g})
+vinn innsrc 0 sin(0.6 {-AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g} 0 {phase:.8g})
 rinn innsrc vinn 50
 vconfig config 0 {vddd}
 rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
-.tran 1n {stop:.6g} 0 2n
+.tran 1n {stop:.6g} 0 10n
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
 meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}
-print supply_current
 wrdata convert.txt v(vinp) v(vinn) v(phi1e) v(phi2e) {saved}
 .endc
 .end
 """
 
 
-def decisions(table, vddd, record=RECORD):
+def decisions(table, vddd, record=RECORD // CHUNKS):
     """Input at each stage 1 sampling edge, and each stage's bits for that sample."""
     time = table["time"]
     half = vddd / 2

@@ -13,24 +13,49 @@ SUPPLY_TEXT = """vsupa supa 0 pwl(0 0 10n {{vdd}})
 vripple supa supar sin(0 {ripple:.6g} {ripple_frequency:.6g} {start:.6g})
 rsupa supar supa1 1
 lsupa supa1 vdda 1n
+rdampa supa1 vdda 1k
 vsupd supd 0 pwl(0 0 10n {{vddd}})
 rsupd supd supd1 1
 lsupd supd1 vddd 1n
+rdampd supd1 vddd 1k
 vrefp refpsrc 0 0.8
 rrefp refpsrc refp 10
 vrefn refnsrc 0 0.4
 rrefn refnsrc refn 10
-vclk clksrc 0 pulse(0 {{vddd}} 2u 150p 150p {high:.6g} {period:.6g})
-rclk clksrc clk 100
-xclock clk phi1 phi1e phi2 phi2e vddd 0 clkgen
+{clock}
 xbias vdda 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
 xladder refp refn vcm t50 t55 t65 t70 0 ladder"""
 
+CLOCK_TEXT = """vclk clksrc 0 pulse(0 {{vddd}} {start:.6g} 150p 150p {high:.6g} {period:.6g})
+rclk clksrc clk 100
+xclock clk phi1 phi1e phi2 phi2e vddd 0 clkgen"""
 
-def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6):
-    """Ramped supplies, bench references, clock through its source resistance, and the shared blocks."""
-    return SUPPLY_TEXT.format(high=period / 2 - 0.15e-9, period=period, ripple=ripple,
-                              ripple_frequency=ripple_frequency, start=START)
+# phases as clkgen makes them: about 1 ns non-overlap, early phases falling 0.5 ns ahead
+PHASE_TEXT = """vphi1e phi1esrc 0 pulse(0 {{vddd}} {start:.6g} 150p 150p {early:.6g} {period:.6g})
+rphi1e phi1esrc phi1e 50
+vphi1 phi1src 0 pulse(0 {{vddd}} {late_start:.6g} 150p 150p {late:.6g} {period:.6g})
+rphi1 phi1src phi1 50
+vphi2e phi2esrc 0 pulse(0 {{vddd}} {start2:.6g} 150p 150p {early:.6g} {period:.6g})
+rphi2e phi2esrc phi2e 50
+vphi2 phi2src 0 pulse(0 {{vddd}} {late_start2:.6g} 150p 150p {late:.6g} {period:.6g})
+rphi2 phi2src phi2 50"""
+
+
+def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench"):
+    """Ramped supplies, bench references, clocks and the shared blocks.
+
+    clock="clkgen" runs the clock generator from a bench clock; "bench" feeds the four phases
+    from bench sources with clkgen's timing, which spares the stage benches its edges."""
+    if clock == "clkgen":
+        clocks = CLOCK_TEXT.format(start=START, high=period / 2 - 0.15e-9, period=period)
+    elif clock == "bench":
+        late = period / 2 - 1.4e-9
+        clocks = PHASE_TEXT.format(start=START, late_start=START + 0.4e-9, start2=START + period / 2,
+                                   late_start2=START + period / 2 + 0.4e-9, early=late - 0.1e-9,
+                                   late=late, period=period)
+    else:
+        raise ValueError(f"unknown clock {clock!r}")
+    return SUPPLY_TEXT.format(ripple=ripple, ripple_frequency=ripple_frequency, start=START, clock=clocks)
 
 
 def phases(stage):
@@ -82,7 +107,7 @@ vs ssrc 0 {swave}
 rs ssrc s 100
 xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl vdda vddd 0 stage_cal
 {load}
-.tran 1n {stop:.6g} 0 2n
+.tran 1n {stop:.6g} 0 10n
 .control
 set wr_singlescale
 set wr_vecnames
@@ -154,7 +179,7 @@ vt12 t12 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 {forced}
-xm vcm vcm sump sumn vcm vcm refp refn vcm vcmi 0 vddd t12 t3 t4 0 vddd 0 vddd
+xm vcm vcm sump sumn vcm vcm refp refn vcm vcmi 0 vddd t12 t3 t4 0 vddd 0 vddd 0 vddd
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vddd 0 mdac_cal
 xunit unit 0 cap_cmim w=5.77u l=5.77u
 vunit unit 0 dc 0 ac 1
@@ -183,16 +208,13 @@ def deltas(folder, header, netlist, vddd):
     return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
 
 
-GAIN_SEQUENCE = ([("A", LEVELS[0])] * 4
-                 + [(config, level) for config in solve.CONFIGS for level in LEVELS]
-                 + [("A", LEVELS[0]), ("B", LEVELS[0]), ("A", LEVELS[1]), ("B", LEVELS[1])])
-STATIC_FIRST = 4
-TOGGLE_FIRST = 12
+WARMUP = 2
+STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS]
+TOGGLED = [("A", LEVELS[0]), ("B", LEVELS[0]), ("A", LEVELS[1]), ("B", LEVELS[1])]
 
 
-def toggled_pairs(vin, vout, high, low):
+def toggled_pairs(vin, vout, high, low, base):
     """Gains of A and B from the run that toggles S every sample: samples A1 B1 A2 B2."""
-    base = TOGGLE_FIRST
     if not all(high[base:base + 4]) or not all(low[base:base + 4]):
         raise ValueError("a comparator did not give +1 in the toggled run")
     gain_a = (vout[base + 2] - vout[base]) / (vin[base + 2] - vin[base])
@@ -200,25 +222,28 @@ def toggled_pairs(vin, vout, high, low):
     return gain_a, gain_b
 
 
-def measure_stage(stage, folder, header, netlist, delta, vddd):
+def measure_stage(stage, folder, header, netlist, delta, vddd, toggle=True):
     """Solve the gain of one calibrated stage from its four configurations on transistors."""
+    sequence = [STATIC[0]] * WARMUP + STATIC + (TOGGLED if toggle else [])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain"))
-    spice.run(sequence_deck(preamble, stage, GAIN_SEQUENCE, vddd), folder, f"stage{stage}")
+    spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")
-    (folder / "sequence.txt").rename(folder / f"stage{stage}.txt")
-    vin, vout, high, low = residues(table, stage, len(GAIN_SEQUENCE), vddd)
-    static = gains(vin[:TOGGLE_FIRST], vout[:TOGGLE_FIRST], high, low, GAIN_SEQUENCE[:TOGGLE_FIRST], STATIC_FIRST)
+    vin, vout, high, low = residues(table, stage, len(sequence), vddd)
+    end = WARMUP + len(STATIC)
+    static = gains(vin[:end], vout[:end], high, low, sequence[:end], WARMUP)
     measured = {config: values[0] for config, values in static.items()}
     ratio_ab = measured["A"] / measured["B"]
     ratio_cd = measured["C"] / measured["D"]
     solution = solve.solve(ratio_ab, ratio_cd, delta)
-    toggled = toggled_pairs(vin, vout, high, low)
-    return {
+    found = {
         "gains": measured,
         "ratio_ab": ratio_ab,
         "ratio_cd": ratio_cd,
         "solution": solution,
         "direct": measured["A"],
         "error_pct": 100 * (solution.gain - measured["A"]) / measured["A"],
-        "toggle_pct": 100 * max(abs(toggled[0] / measured["A"] - 1), abs(toggled[1] / measured["B"] - 1)),
     }
+    if toggle:
+        gain_a, gain_b = toggled_pairs(vin, vout, high, low, end)
+        found["toggle_pct"] = 100 * max(abs(gain_a / measured["A"] - 1), abs(gain_b / measured["B"] - 1))
+    return found

@@ -1,0 +1,62 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Entries are in the order they were met.
+
+Signal switches at 1.08 V
+-------------------------
+A transmission gate of 1 um NMOS and 2 um PMOS measured 3 kohm at 0.4 V and 0.8 V but 115 kohm at 0.55 V
+at ss, 1.08 V, -40 C, because neither device has gate drive at mid-rail. Stage 1's input switch would need
+over 200 um to keep its resistance variation under the 350 ohm that 55 dB at 2 MHz allows, and the feedback
+switch would put a pole inside the amplifier loop. Every bottom-plate switch of the calibrated stages that
+carries the signal, the output or vcm is now a bootstrapped NMOS (cell bootsw), whose gate rides one supply
+above its input. It settles 400 fF from 0.2 V to 0.4 V with a 78 ps time constant at slow. The plain stages
+keep transmission gates, because five bits of settling leave room for their resistance.
+
+Operating point with bootstrapped switches
+------------------------------------------
+A DC operating point cannot charge a bootstrap capacitor, so ngspice's gmin and source stepping failed on
+every stage deck and fell back to a transient operating point with undefined latches. The benches now ramp
+vdda and vddd from zero in 10 ns, as at power-up, and start the clock 2 us later, once the bias has settled.
+
+Feedback switch never boosted in C and D
+----------------------------------------
+The first stage logic held C1's feedback switch closed through both phases in C and D, so that the output
+short would reset C1 while the stage sampled. A bootstrapped switch recharges its boost capacitor only
+while open, so this one was never boosted after power-up: its gate sat at 0.85 to 1.1 V with the output at
+0.4 to 0.7 V, and stage 1 read gains of 1.104 in C and 1.147 in D against about 1.22. The solve returned a
+negative 1/A. C1 now feeds back only in the amplify phase and is reset to vcm by its own bootstrapped switch
+while C and D sample, so that every bootstrapped switch opens once a period.
+
+Time step bounded by the print step
+-----------------------------------
+``.tran 0.1n`` bounds ngspice's internal step at 0.1 ns, which gave 11,000 points a microsecond even while
+nothing moved. The decks now print at 1 ns with a 2 ns maximum step, and the step control places points
+at the switching edges.
+
+Bias generator
+--------------
+The first core mirrored its outputs straight off the weak-inversion diode. Drain-induced barrier lowering
+and a 2.2:1 process spread put the fast corner at 28.8 uA, outside the bench's window. A cascode now gives
+both core devices the same drain voltage, the outputs use a separate cascoded mirror, and the resistor
+length sets the centre at 18.8 uA. The start-up sense device first had a higher threshold than the core
+unit, so the start-up never switched off at slow and the current rose 30 % at 1.32 V. It is now a core
+unit, and the pull-up passes under 0.2 uA. A vcmi derived from the master current spread over 0.22 to
+0.39 V, so vcmi is a vdda/4 rppd divider (0.27 to 0.33 V over the corners).
+
+Amplifiers
+----------
+Bench resistors of 1 Gohm to a fixed level left the amplifier open at DC, and every operating-point method
+failed. The stability bench now closes the summing nodes to the outputs through 100 Mohm. The first
+ota_cal drew 323 uA because its short output device ran 17 % above its width ratio at the higher drain
+voltage, and reached 45 dB at slow. The ratio is now 2.1 and the first-stage resistor 29 kohm (39.3 to
+43.5 dB). Configuration A first crossed at 115 MHz. The Miller capacitor went from 294 fF to 200 fF and the
+tail from 60 uA to 66 uA, for 142 MHz.
+
+Comparator
+----------
+A NAND latch on the StrongARM's latch nodes loaded them by the held state, and the comparator stopped
+following 1 mV. The latch nodes now see only two inverters. A NOR latch behind them took 0.93 ns at slow,
+so push-pull drivers with a weak keeper replaced it. Dropping the pair-drain precharge let the last
+decision leak into the next. The first ladder, 2.4 pF a tap, dipped t65 by 8.6 mV at the decision, so the
+taps now carry 14 to 38 pF.
