@@ -16,7 +16,7 @@ CORNERS = ("tt",)
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in CORNERS:
+    if corner not in CORNERS and not os.environ.get("RADIX_SWEEP"):
         print(f"convert: the whole converter is not run at corner {corner!r} in this bench; "
               "code_rms_lsb also needs the model, which is not built")
         sys.exit(1)

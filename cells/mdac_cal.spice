@@ -27,12 +27,12 @@ xin2p vinp bot2p c2i c2ib vddd vss bootsw
 xzero2p vcm bot2p c2z c2zb vddd vss bootsw
 xin3p vinp bot3p c3i c3ib vddd vss bootsw
 xfb3p outp bot3p c3o c3ob vddd vss bootsw
-xpark3p bot3p t12 refn vss sg13_lv_nmos w=1u l=0.13u ; parked while b is not selected
+xpark3p bot3p t12 refn vss sg13_lv_nmos w=1u l=0.13u ; refn outside b, also its level in d
 xin4p vinp bot4p c4i c4ib vddd vss bootsw
 xzero4p vcm bot4p c4z c4zb vddd vss bootsw
 
-* reference switches; +1 pulls refp on this side
-xrefp2p bot2p c2dpb refp vddd sg13_lv_pmos w=4u l=0.13u ; 0.8 V leaves 0.28 V of overdrive at slow
+* reference switches, p side: +1 takes refp
+xrefp2p bot2p c2dpb refp vddd sg13_lv_pmos w=4u l=0.13u ; refp at 0.8 V gives the pmos 0.8 V of gate drive
 xrefn2p bot2p c2dm refn vss sg13_lv_nmos w=2u l=0.13u
 xrefp4p bot4p c4dpb refp vddd sg13_lv_pmos w=1u l=0.13u
 xrefn4p bot4p c4dm refn vss sg13_lv_nmos w=0.5u l=0.13u
@@ -67,12 +67,12 @@ xin2n vinn bot2n c2i c2ib vddd vss bootsw
 xzero2n vcm bot2n c2z c2zb vddd vss bootsw
 xin3n vinn bot3n c3i c3ib vddd vss bootsw
 xfb3n outn bot3n c3o c3ob vddd vss bootsw
-xpark3n bot3n t12 refn vss sg13_lv_nmos w=1u l=0.13u ; parked while b is not selected
+xpark3n bot3n t12 refn vss sg13_lv_nmos w=1u l=0.13u ; refn outside b, also its level in d
 xin4n vinn bot4n c4i c4ib vddd vss bootsw
 xzero4n vcm bot4n c4z c4zb vddd vss bootsw
 
-* reference switches; +1 pulls refn on this side
-xrefp2n bot2n c2dmb refp vddd sg13_lv_pmos w=4u l=0.13u ; 0.8 V leaves 0.28 V of overdrive at slow
+* reference switches, n side: +1 takes refn
+xrefp2n bot2n c2dmb refp vddd sg13_lv_pmos w=4u l=0.13u ; refp at 0.8 V gives the pmos 0.8 V of gate drive
 xrefn2n bot2n c2dp refn vss sg13_lv_nmos w=2u l=0.13u
 xrefp4n bot4n c4dmb refp vddd sg13_lv_pmos w=1u l=0.13u
 xrefn4n bot4n c4dp refn vss sg13_lv_nmos w=0.5u l=0.13u

@@ -60,3 +60,37 @@ following 1 mV. The latch nodes now see only two inverters. A NOR latch behind t
 so push-pull drivers with a weak keeper replaced it. Dropping the pair-drain precharge let the last
 decision leak into the next. The first ladder, 2.4 pF a tap, dipped t65 by 8.6 mV at the decision, so the
 taps now carry 14 to 38 pF.
+
+Time step collapse at the clock edges
+-------------------------------------
+With the clock generator in the deck, the converter and stage decks stopped with "timestep too small"
+at the node between the supply resistor and its 1 nH, mostly at the second rising clock edge. Adding
+local decoupling (cell decap, 4 pF with a damping rppd on each supply in every stage) cured it with a
+2 ns step limit but not with 10 ns. The converter deck keeps 2 ns, and a 1 kohm across each bench
+inductor damps only what lies above 100 GHz. The stage benches now take the four phases from bench
+sources with clkgen's timing. This also removed clkgen's own edges, which alone cost 300 to 490 time
+points a period.
+
+Simulation cost of the whole converter
+--------------------------------------
+The plan counted 4 us a device and Newton iteration and about 1,100 devices. The converter has about
+2,100 devices and costs 31 ms an iteration at typical, with about 1,200 time points and 4,000 iterations a
+period, which is about two minutes a period and four CPU-hours for a 64-sample record with warm-up. The
+record runs as four parallel chunks of sixteen samples, each with its own warm-up and the sine advanced so
+that every sample sees what it would in one run. CI runs the whole converter at typical only. The
+slow-corner run, for which under 20 minutes on one core was wanted, is not met and is not measured yet.
+The largest share of the time points comes from the standard-cell edges: one inverter driven by a 150 ps
+clock costs about 50 points an edge at reltol 1e-4, and reltol 1e-3 fails at the supply ramp.
+
+Gain solve misses the direct gain by 1.3 to 1.7 %
+-------------------------------------------------
+At typical, stages 1 to 3 measure G_A = 1.937, G_B = 1.861, G_C = 1.204 and G_D = 1.203 (stage 1). A and
+B alone fit A = 108 and x = 5, which agrees with the amplifier's 41 dB. C and D differ by only 0.054 %,
+where C3's 1.07 Cu on the summing node should cost 0.25 % at that gain, so R_CD reads 1.0005 and the solve
+returns A of about 500 and a gain 1.4 % above the direct one. Tightening reltol to 1e-5 moved R_CD by
+1.3e-5 only, so the cause is in the circuit, not the simulator. The likely cause is that the input pair's
+gate-drain capacitance couples the summing node to the first-stage output, which follows the output
+through the second stage. That charge acts as extra feedback capacitance (about 2.8 fF), so it enters like
+w but with the second stage's gain, which varies over the different residue ranges of A and B against C and
+D. The fix is still open: candidates are a cascode or a smaller input pair to cut the coupling, and C and D
+levels that give the same residue range as A. The gain_solve rows stay pending with this figure.

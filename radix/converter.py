@@ -5,7 +5,7 @@ from radix import pipeline, spice, stagebench, waves
 RECORD = 64
 CYCLES = 7
 # the record runs as parallel chunks, each with its own warm-up
-CHUNKS = 8
+CHUNKS = 4
 WARMUP = 2
 LATENCY = 4
 AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
@@ -23,6 +23,8 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS):
     phase = 360 * frequency * chunk * record * stagebench.PERIOD % 360
     stop = stagebench.START + (WARMUP + record + LATENCY) * stagebench.PERIOD
     first = stagebench.START + WARMUP * stagebench.PERIOD
+    # a 10 ns step limit let the step grow across quiet half periods and then
+    # fail at the next clock edge ("timestep too small" at the supply), so 2 ns
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
     saved = " ".join(f"v({name})" for name in DECISIONS)
     return f"""* whole converter, coherent sine
@@ -36,7 +38,7 @@ vconfig config 0 {vddd}
 rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
-.tran 1n {stop:.6g} 0 10n
+.tran 1n {stop:.6g} 0 2n
 .control
 set wr_singlescale
 set wr_vecnames
