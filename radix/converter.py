@@ -29,7 +29,7 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS):
     saved = " ".join(f"v({name})" for name in DECISIONS)
     return f"""* whole converter, coherent sine
 {preamble}
-{stagebench.supplies(clock="clkgen")}
+{stagebench.supplies(clock="converter")}
 vinp inpsrc 0 sin(0.6 {AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g} 0 {phase:.8g})
 rinp inpsrc vinp 50
 vinn innsrc 0 sin(0.6 {-AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g} 0 {phase:.8g})
@@ -45,7 +45,7 @@ set wr_vecnames
 option numdgt=9
 run
 meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}
-wrdata convert.txt v(vinp) v(vinn) v(phi1e) v(phi2e) {saved}
+wrdata convert.txt v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e) {saved}
 .endc
 .end
 """
@@ -56,8 +56,8 @@ def decisions(table, vddd, record=RECORD // CHUNKS):
     time = table["time"]
     half = vddd / 2
     falls = {
-        1: waves.crossings(time, table["v(phi1e)"], half, "fall"),
-        0: waves.crossings(time, table["v(phi2e)"], half, "fall"),
+        1: waves.crossings(time, table["v(xadc.phi1e)"], half, "fall"),
+        0: waves.crossings(time, table["v(xadc.phi2e)"], half, "fall"),
     }
     first = stagebench.START + WARMUP * stagebench.PERIOD
     edges = falls[1][falls[1] > first][:record]

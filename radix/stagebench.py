@@ -22,13 +22,14 @@ vrefp refpsrc 0 0.8
 rrefp refpsrc refp 10
 vrefn refnsrc 0 0.4
 rrefn refnsrc refn 10
-{clock}
+{clock}{blocks}"""
+
+BLOCKS_TEXT = """
 xbias vdda 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
 xladder refp refn vcm t50 t55 t65 t70 0 ladder"""
 
 CLOCK_TEXT = """vclk clksrc 0 pulse(0 {{vddd}} {start:.6g} 150p 150p {high:.6g} {period:.6g})
-rclk clksrc clk 100
-xclock clk phi1 phi1e phi2 phi2e vddd 0 clkgen"""
+rclk clksrc clk 100"""
 
 # phases as clkgen makes them: about 1 ns non-overlap, early phases falling 0.5 ns ahead
 PHASE_TEXT = """vphi1e phi1esrc 0 pulse(0 {{vddd}} {start:.6g} 150p 150p {early:.6g} {period:.6g})
@@ -44,9 +45,12 @@ rphi2 phi2src phi2 50"""
 def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench"):
     """Ramped supplies, bench references, clocks and the shared blocks.
 
-    clock="clkgen" runs the clock generator from a bench clock; "bench" feeds the four phases
-    from bench sources with clkgen's timing, which spares the stage benches its edges."""
-    if clock == "clkgen":
+    clock="converter" gives only the bench clock and the supplies, for the whole converter, which
+    holds its own clock generator, bias and ladder; "bench" feeds the four phases from bench
+    sources with clkgen's timing, which spares the stage benches its edges."""
+    blocks = BLOCKS_TEXT
+    if clock == "converter":
+        blocks = ""
         clocks = CLOCK_TEXT.format(start=START, high=period / 2 - 0.15e-9, period=period)
     elif clock == "bench":
         late = period / 2 - 1.4e-9
@@ -55,7 +59,8 @@ def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench"):
                                    late=late, period=period)
     else:
         raise ValueError(f"unknown clock {clock!r}")
-    return SUPPLY_TEXT.format(ripple=ripple, ripple_frequency=ripple_frequency, start=START, clock=clocks)
+    return SUPPLY_TEXT.format(ripple=ripple, ripple_frequency=ripple_frequency, start=START, clock=clocks,
+                              blocks=blocks)
 
 
 def phases(stage):
