@@ -94,3 +94,12 @@ through the second stage. That charge acts as extra feedback capacitance (about 
 w but with the second stage's gain, which varies over the different residue ranges of A and B against C and
 D. The fix is still open: candidates are a cascode or a smaller input pair to cut the coupling, and C and D
 levels that give the same residue range as A. The gain_solve rows stay pending with this figure.
+
+Settling judged against a run with a longer clock
+-------------------------------------------------
+The settle bench first took each residue's final value from a second run with a five times longer period.
+At typical that run differed by up to 0.57 % in B although the normal run was flat to 10 uV over its last
+8 ns, while at fast both agreed within 0.04 %. The long run changes more than the settling time (the
+common-mode refresh, the bootstrap droop over 124 ns), so the bench now reads each residue's tail at the
+end of amplify and 4 ns and 8 ns before it, and extrapolates the final value from the geometric tail, or
+bounds it by the last step where the tail is not geometric.

@@ -1,20 +1,33 @@
 import numpy as np
 
 
-def settling_errors(normal, final, sequence, first):
-    """Error in % of each sample's residue against its final value, and the worst per configuration."""
-    normal = np.asarray(normal, dtype=float)
-    final = np.asarray(final, dtype=float)
-    if normal.shape != final.shape or len(normal) != len(sequence):
-        raise ValueError("records and sequence differ in length")
+def settled_value(first, second, third):
+    """Final value of a settling tail read at three equally spaced times.
+
+    A tail that shrinks geometrically is extrapolated (Aitken); any other tail, ringing or flat at the
+    simulator's resolution, is bounded by its last step instead."""
+    step1 = second - first
+    step2 = third - second
+    if step1 != 0 and step1 * step2 > 0 and abs(step2) < abs(step1):
+        return third + step2 * step2 / (step1 - step2)
+    return third + abs(step2) * (1 if third >= 0 else -1)
+
+
+def settling_errors(tails, sequence, first):
+    """Error in % of each sample's residue at the end of amplify against its own final value, and the
+    worst per configuration; tails holds three reads per sample, the last at the end of amplify."""
+    tails = np.asarray(tails, dtype=float)
+    if tails.ndim != 2 or tails.shape[0] != 3 or tails.shape[1] != len(sequence):
+        raise ValueError("need three reads for every sample")
+    final = np.array([settled_value(*column) for column in tails.T])
     if np.any(np.abs(final[first:]) < 1e-3):
         raise ValueError("a final residue is too small to judge settling against")
-    errors = 100 * np.abs(normal - final) / np.abs(final)
+    errors = 100 * np.abs(tails[2] - final) / np.abs(final)
     worst = {}
     for index in range(first, len(sequence)):
         name = sequence[index][0]
         worst[name] = max(worst.get(name, 0.0), float(errors[index]))
-    return errors, worst
+    return final, errors, worst
 
 
 def stage_gain(vin, vout, first, second):

@@ -125,8 +125,9 @@ wrdata sequence.txt v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phi2e) v(dh) v(dl)
 """
 
 
-def residues(table, stage, count, vddd, period=PERIOD):
-    """Per sample: input at its sampling edge, residue when the next stage samples, decision bits."""
+def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
+    """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
+    earlier), decision bits."""
     time = table["time"]
     half = vddd / 2
     own = "v(phi1e)" if stage % 2 else "v(phi2e)"
@@ -136,7 +137,7 @@ def residues(table, stage, count, vddd, period=PERIOD):
     if len(edges) < count:
         raise ValueError(f"stage {stage}: {len(edges)} sampling edges for {count} samples")
     reads = waves.first_after(waves.crossings(time, table[other], half, "fall"), edges)
-    before = reads - 50e-12
+    before = reads - 50e-12 - back
     vin = waves.value_at(time, table["v(inp)"] - table["v(inn)"], edges)
     vout = waves.value_at(time, table["v(outp)"] - table["v(outn)"], before)
     high = waves.value_at(time, table["v(dh)"], before) > half

@@ -6,23 +6,46 @@ from radix import figures
 SEQUENCE = [("A", 0.35), ("A", 0.35), ("A", -0.35), ("B", 0.35), ("B", -0.35)]
 
 
+def exponential(final, start, tau, times):
+    return np.array([final - (final - start) * np.exp(-time / tau) for time in times])
+
+
+def test_settled_value_of_an_exponential_tail():
+    reads = exponential(0.3, 0.0, 2.5e-9, [15e-9, 19e-9, 23e-9])
+    assert figures.settled_value(*reads) == pytest.approx(0.3, abs=1e-12)
+    falling = exponential(-0.3, 0.0, 2.5e-9, [15e-9, 19e-9, 23e-9])
+    assert figures.settled_value(*falling) == pytest.approx(-0.3, abs=1e-12)
+
+
+def test_settled_value_bounds_a_ringing_tail():
+    assert figures.settled_value(0.3010, 0.2990, 0.3002) == pytest.approx(0.3014)
+    assert figures.settled_value(-0.3, -0.3, -0.3) == -0.3
+
+
+def tails_for(finals, errors_pct):
+    """Three reads 4 ns apart of tails with tau 2.5 ns that end errors_pct short of their finals."""
+    rows = []
+    for final, error in zip(finals, errors_pct):
+        last = final * (1 - error / 100)
+        gap = (final - last) * np.exp(np.array([8e-9, 4e-9, 0.0]) / 2.5e-9)
+        rows.append(final - gap)
+    return np.array(rows).T
+
+
 def test_settling_picks_the_worst_configuration_in_either_order():
-    final = np.array([0.3, 0.3, -0.3, 0.3, -0.3])
-    normal = final * np.array([1, 1.0001, 1, 1.002, 1])
-    errors, worst = figures.settling_errors(normal, final, SEQUENCE, 1)
+    finals = [0.3, 0.3, -0.3, 0.3, -0.3]
+    _, errors, worst = figures.settling_errors(tails_for(finals, [0, 0.01, 0, 0.2, 0]), SEQUENCE, 1)
     assert errors[3] == pytest.approx(0.2)
-    assert worst == pytest.approx({"A": 0.01, "B": 0.2})
-    swapped = final * np.array([1, 1.002, 1, 1.0001, 1])
-    assert figures.settling_errors(swapped, final, SEQUENCE, 1)[1] == pytest.approx({"A": 0.2, "B": 0.01})
-    # an undershoot counts as much as an overshoot
-    assert figures.settling_errors(final * 0.999, final, SEQUENCE, 1)[1]["B"] == pytest.approx(0.1)
+    assert worst == pytest.approx({"A": 0.01, "B": 0.2}, abs=1e-9)
+    _, _, swapped = figures.settling_errors(tails_for(finals, [0, 0.2, 0, 0.01, 0]), SEQUENCE, 1)
+    assert swapped == pytest.approx({"A": 0.2, "B": 0.01}, abs=1e-9)
 
 
 def test_settling_rejects_bad_records():
     with pytest.raises(ValueError):
-        figures.settling_errors([0.1, 0.2], [0.1], SEQUENCE, 1)
+        figures.settling_errors(np.zeros((2, 5)), SEQUENCE, 1)
     with pytest.raises(ValueError):
-        figures.settling_errors(np.zeros(5), np.zeros(5), SEQUENCE, 1)
+        figures.settling_errors(np.zeros((3, 5)), SEQUENCE, 1)
 
 
 def test_ripple_shift_is_input_referred():
