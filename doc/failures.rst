@@ -64,10 +64,12 @@ taps now carry 14 to 38 pF.
 Time step collapse at the clock edges
 -------------------------------------
 With the clock generator in the deck, the converter and stage decks stopped with "timestep too small"
-at the node between the supply resistor and its 1 nH, mostly at the second rising clock edge. Adding
-local decoupling (cell decap, 4 pF with a damping rppd on each supply in every stage) cured it with a
-2 ns step limit but not with 10 ns. The converter deck keeps 2 ns, and a 1 kohm across each bench
-inductor damps only what lies above 100 GHz. The stage benches now take the four phases from bench
+at the node between the supply resistor and its 1 nH, mostly at the second rising clock edge. Local
+decoupling (cell decap, 4 pF with a damping rppd on each supply in every stage), a 2 ns step limit,
+maxord=2 and a damping resistor across the bench inductors did not cure it, and a 1 ns limit did at 20 %
+more time points. What cured it was a 10 Gohm shunt on every node (ngspice option rshunt), which gives the
+bootstrap and latch nodes that float between edges a path to ground. It carries 0.1 nA at 1 V, far below
+the leakage of the switches on those nodes. The stage benches now take the four phases from bench
 sources with clkgen's timing. This also removed clkgen's own edges, which alone cost 300 to 490 time
 points a period.
 

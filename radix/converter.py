@@ -23,8 +23,8 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS):
     phase = 360 * frequency * chunk * record * stagebench.PERIOD % 360
     stop = stagebench.START + (WARMUP + record + LATENCY) * stagebench.PERIOD
     first = stagebench.START + WARMUP * stagebench.PERIOD
-    # a 10 ns step limit let the step grow across quiet half periods and then
-    # fail at the next clock edge ("timestep too small" at the supply), so 2 ns
+    # without a shunt conductance on every node the converter stops at the second clock edge
+    # ("timestep too small" at the supply); 10 Gohm is far below any leakage that matters here
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
     saved = " ".join(f"v({name})" for name in DECISIONS)
     return f"""* whole converter, coherent sine
@@ -38,6 +38,7 @@ vconfig config 0 {vddd}
 rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
+.option rshunt=1e10
 .tran 1n {stop:.6g} 0 2n
 .control
 set wr_singlescale

@@ -13,11 +13,9 @@ SUPPLY_TEXT = """vsupa supa 0 pwl(0 0 10n {{vdd}})
 vripple supa supar sin(0 {ripple:.6g} {ripple_frequency:.6g} {start:.6g})
 rsupa supar supa1 1
 lsupa supa1 vdda 1n
-rdampa supa1 vdda 1k
 vsupd supd 0 pwl(0 0 10n {{vddd}})
 rsupd supd supd1 1
 lsupd supd1 vddd 1n
-rdampd supd1 vddd 1k
 vrefp refpsrc 0 0.8
 rrefp refpsrc refp 10
 vrefn refnsrc 0 0.4
@@ -112,6 +110,7 @@ vs ssrc 0 {swave}
 rs ssrc s 100
 xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl vdda vddd 0 stage_cal
 {load}
+.option rshunt=1e10
 .tran 1n {stop:.6g} 0 10n
 .control
 set wr_singlescale
