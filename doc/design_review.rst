@@ -123,6 +123,6 @@ Where that test comes with a part not built yet, the row says so, and the part i
      - With zero input both halves are alike, so ripple moves them together and the supply bench passes by
        symmetry.
      - hides supply_ripple failures
-     - The psrr bench runs near-full-scale residues of both signs, 24 samples walking through every
-       ripple phase, and a mismatch run.
-     - psrr bench; the project row supply_ripple_mismatch
+     - The psrr bench runs near-full-scale residues of both signs, 20 samples walking through every
+       ripple phase. The 3-sigma amplifier mismatch case is not run yet.
+     - psrr bench; the mismatch case is listed as psrr_mismatch in signoff/pending

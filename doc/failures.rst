@@ -69,7 +69,10 @@ decoupling (cell decap, 4 pF with a damping rppd on each supply in every stage),
 maxord=2 and a damping resistor across the bench inductors did not cure it, and a 1 ns limit did at 20 %
 more time points. What cured it was a 10 Gohm shunt on every node (ngspice option rshunt), which gives the
 bootstrap and latch nodes that float between edges a path to ground. It carries 0.1 nA at 1 V, far below
-the leakage of the switches on those nodes. The stage benches now take the four phases from bench
+the leakage of the switches on those nodes. It carried a 2.3 us check of the converter deck past the
+edges that had failed, but in the CI run of 2026-12-20 three of the four converter chunks still stopped
+the same way at later edges (2.5 to 2.9 us), so convert_typical and analog_power have no figure yet. The
+cause is not found. The stage benches now take the four phases from bench
 sources with clkgen's timing. This also removed clkgen's own edges, which alone cost 300 to 490 time
 points a period.
 

@@ -20,10 +20,36 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. Rows
-marked pending are listed with their reasons in `signoff/pending`.
+The run is the CI run of `.ci/run` on a clean clone on 2026-12-20 (8 cores, signoff 1.6c). Every figure
+is on the schematic, because no block is drawn yet.
 
-RESULTS_TABLE
+| Row (the specification's) | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | no value: the deck stopped | not run | not run | schematic | pending |
+| analog_power | at most 1.2 mW | 0.95 mW over the chunks that ran, not judged | | | schematic | pending |
+| convert: codes against the model | at most 1.0 LSB rms | no model | no model | no model | | pending |
+| settling, slowest configuration | at most 0.1 % | 0.0145 % | 0.503 % | 0.0208 % | schematic | pending (needs the extracted layout; slow misses) |
+| gain_solve, worst stage | at most 0.3 % | 1.71 % | no solution | 0.318 % | schematic | pending |
+| gain_solve_mismatch | at most 0.3 % | not run | | | | pending |
+| supply_ripple, input-referred | at most 0.78 mV | 0.114 mV | 0.184 mV | 0.120 mV | schematic | met on the schematic; the extracted figure waits for the layout |
+| comparator_offset_high, 3 sigma about the mean (30 samples) | within 60 mV | 29.8 mV | | | schematic | met |
+| comparator_offset_low, 3 sigma about the mean (30 samples) | within 60 mV | 30.3 mV | | | schematic | met |
+| stability_differential, least phase margin | at least 60 deg | 69.9 deg | 68.2 deg | 70.8 deg | schematic | met |
+| stability_common_mode, least phase margin | at least 45 deg | 102.2 deg | 99.1 deg | 104.6 deg | schematic | met |
+| bias_startup | at most 5 us | 0.96 us | 0.40 us | 1.27 us | schematic | met |
+| noise_estimate (an estimate from .noise plus kT/C) | none | 277 uV | 239 uV | 317 uV | schematic | stretch, printed |
+| offset_systematic_high and _low (project rows, no mismatch) | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | schematic | met |
+| sndr, logic and flow rows | | | | | | pending (not built) |
+
+The gain solve, the settling tail at slow, the converter deck that stops at a clock edge and the cost of
+the converter run are described in doc/failures.rst. That CI run took 68 minutes on 8 cores (398
+CPU-minutes) and ended SIGNOFF FAIL, because convert_typical and analog_power had no pending row yet. Both
+rows were added to `signoff/pending` afterwards, and rows that had nothing failing were taken off it; the
+whole run has not been repeated since. The whole-converter run costs about 30 CPU-minutes
+for each of its four 16-sample chunks at typical, so the slow-corner run is not under 20 minutes on one core
+and is not run in CI (`make sweep-convert` runs it; it has not been run yet).
+
+Rows marked pending are listed with their reasons in `signoff/pending`.
 
 ## Blocks
 
