@@ -20,8 +20,10 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 ## Results
 
-The run is the CI run of `.ci/run` on a clean clone on 2026-12-20 (8 cores, signoff 1.6c). Every figure
-is on the schematic, because no block is drawn yet.
+The run is the CI run of `.ci/run` on a clean clone on 2026-12-20 (8 cores, signoff 1.6c). Where that run
+reports only the worst corner, the other corners of stability, bias_startup, noise_estimate and the
+systematic offset are from `signoff sim` runs of the same benches on the same day, whose worst values agree
+with it. Every figure is on the schematic, because no block is drawn yet.
 
 | Row (the specification's) | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
