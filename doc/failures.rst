@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was changed. Entries are in the order they were met.
+Each entry gives what failed, why, and what was changed. Entries are in the order they were met. All
+figures here are on the schematic. They come from scratch ngspice runs of the cells named, made while the
+block was designed on 2026-12-19 and 2026-12-20, unless the CI run of 2026-12-20 is named.
 
 Signal switches at 1.08 V
 -------------------------
