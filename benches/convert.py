@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from radix import converter, pipeline, spectrum, spice, stagebench, waves  # noqa: E402
 
 
-# the whole converter costs about 4 CPU-hours a corner, so CI runs it at typical only
+# the whole converter costs about 2.5 CPU-hours a corner, so CI runs it at typical only
 CORNERS = ("tt",)
 
 

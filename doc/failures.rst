@@ -82,7 +82,8 @@ Simulation cost of the whole converter
 --------------------------------------
 The plan counted 4 us a device and Newton iteration and about 1,100 devices. The converter has about
 2,100 devices and costs 31 ms an iteration at typical, with about 1,200 time points and 4,000 iterations a
-period, which is about two minutes a period and four CPU-hours for a 64-sample record with warm-up. The
+period, which is about two minutes a period. In the CI run of 2026-12-20 its four 16-sample chunks took 30 to 45
+CPU-minutes each at typical, about 2.5 CPU-hours with the stage benches that give the weights. The
 record runs as four parallel chunks of sixteen samples, each with its own warm-up and the sine advanced so
 that every sample sees what it would in one run. CI runs the whole converter at typical only. The
 slow-corner run, for which under 20 minutes on one core was wanted, is not met and is not measured yet.
