@@ -47,7 +47,7 @@ The gain solve, the settling tail at slow, the converter deck that stops at a cl
 the converter run are described in doc/failures.rst. That CI run took 68 minutes on 8 cores (398
 CPU-minutes) and ended SIGNOFF FAIL, because convert_typical and analog_power had no pending row yet. Both
 rows were added to `signoff/pending` afterwards, and rows that had nothing failing were taken off it; the
-whole run has not been repeated since. The whole-converter run costs about 30 CPU-minutes
+whole run has not been repeated since. The whole-converter run costs 30 to 45 CPU-minutes
 for each of its four 16-sample chunks at typical, so the slow-corner run is not under 20 minutes on one core
 and is not run in CI (`make sweep-convert` runs it; it has not been run yet).
 
