@@ -23,8 +23,6 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS):
     phase = 360 * frequency * chunk * record * stagebench.PERIOD % 360
     stop = stagebench.START + (WARMUP + record + LATENCY) * stagebench.PERIOD
     first = stagebench.START + WARMUP * stagebench.PERIOD
-    # without a shunt conductance on every node the converter stops at the second clock edge
-    # ("timestep too small" at the supply); 10 Gohm is far below any leakage that matters here
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
     saved = " ".join(f"v({name})" for name in DECISIONS)
     return f"""* whole converter, coherent sine
@@ -38,18 +36,8 @@ vconfig config 0 {vddd}
 rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
-.option rshunt=1e10
-.tran 1n {stop:.6g} 0 2n
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-run
-meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}
-wrdata convert.txt v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e) {saved}
-.endc
-.end
-"""
+{stagebench.transient(stop, 2e-9, "convert.txt", f"v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e) {saved}",
+                      f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}")}"""
 
 
 def decisions(table, vddd, record=RECORD // CHUNKS):

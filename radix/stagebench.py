@@ -61,6 +61,25 @@ def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench"):
                               blocks=blocks)
 
 
+def transient(stop, step_limit, file, saved, measures=""):
+    """Transient analysis and the control block that writes the saved vectors.
+
+    Without a shunt conductance on every node the decks stop at a clock edge ("timestep too small"
+    at the supply); 10 Gohm is far below any leakage that matters here."""
+    after = f"{measures}\n" if measures else ""
+    return f""".option rshunt=1e10
+.tran 1n {stop:.6g} 0 {step_limit * 1e9:g}n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+{after}wrdata {file} {saved}
+.endc
+.end
+"""
+
+
 def phases(stage):
     """(sampling, early sampling, amplify) phase nets of a stage."""
     return ("phi1", "phi1e", "phi2") if stage % 2 else ("phi2", "phi2e", "phi1")
@@ -110,18 +129,7 @@ vs ssrc 0 {swave}
 rs ssrc s 100
 xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl vdda vddd 0 stage_cal
 {load}
-.option rshunt=1e10
-.tran 1n {stop:.6g} 0 10n
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-run
-rusage all
-wrdata sequence.txt v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phi2e) v(dh) v(dl)
-.endc
-.end
-"""
+{transient(stop, 10e-9, "sequence.txt", "v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phi2e) v(dh) v(dl)")}"""
 
 
 def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
