@@ -10,16 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from radix import converter, pipeline, spectrum, spice, stagebench, waves  # noqa: E402
 
 
-# the whole converter costs about 2.5 CPU-hours a corner, so CI runs it at typical only
-CORNERS = ("tt",)
-
-
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in CORNERS and not os.environ.get("RADIX_SWEEP"):
-        print(f"convert: the whole converter is not run at corner {corner!r} in this bench; "
-              "code_rms_lsb also needs the model, which is not built")
-        sys.exit(1)
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -29,7 +20,7 @@ def main():
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain", "flash", "adc"))
     with ThreadPoolExecutor(max_workers=3 + converter.CHUNKS) as pool:
         jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}",
-                                   header, netlist, delta, vddd, False) for stage in (1, 2, 3)}
+                                   header, netlist, delta, vddd, extra=False) for stage in (1, 2, 3)}
         # the converter chunks run beside the three stage benches
         chunks = [pool.submit(spice.run, converter.deck(preamble, vddd, chunk), folder / f"adc{chunk}", "convert")
                   for chunk in range(converter.CHUNKS)]
@@ -55,6 +46,13 @@ def main():
     print(f"nominal_rms_lsb = {pipeline.rms_difference(nominal, ideal):.4f}")
     print(f"analog_mw = {-current * vdd * 1e3:.4f}")
     print(f"sndr_db = {spectrum.sndr(calibrated, converter.CYCLES):.2f}")
+
+    # transient CPU time over the clock periods run, the supply ramp and bias start-up included
+    costs = [spice.cost(log) for log in logs]
+    periods = converter.CHUNKS * converter.periods()
+    print(f"chunk CPU seconds: " + ", ".join(f"{seconds:.0f}" for seconds, _ in costs))
+    print(f"cpu_s_per_period = {sum(seconds for seconds, _ in costs) / periods:.2f}")
+    print(f"points_per_period = {sum(points for _, points in costs) / periods:.0f}")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,10 @@ def main():
               f"A {found['solution'].amplifier_gain:.2f}, x {found['solution'].parasitic:.3f}")
         print(f"stage {stage}: solved {found['solution'].gain:.6f}, direct {found['direct']:.6f}, "
               f"error {found['error_pct']:+.4f} %, toggled S {found['toggle_pct']:.4f} % from static")
+        memory = ", ".join(f"{name} {100 * found['memory'][name]:+.4f}" for name in solve.CONFIGS)
+        print(f"stage {stage}: memory (% of the previous residue) {memory}")
     print(f"error_pct = {figures.worst_magnitude(found['error_pct'] for found in stages.values()):.5f}")
+    print(f"memory_pct = {100 * figures.worst_magnitude(value for found in stages.values() for value in found['memory'].values()):.5f}")
     print(f"toggle_pct = {max(found['toggle_pct'] for found in stages.values()):.5f}")
 
 

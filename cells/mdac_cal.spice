@@ -1,4 +1,4 @@
-.subckt mdac_cal vinp vinn sump sumn outp outn refp refn vcm vcmi rst rstb t12 t3 t4 c1i c1ib c1o c1ob c1z c1zb
+.subckt mdac_cal vinp vinn sump sumn outp outn refp refn vcm vcmi rst t12 t3 t4 p12 p3 p4 c1i c1ib c1o c1ob c1z c1zb
 + c2i c2ib c2z c2zb c2dp c2dpb c2dm c2dmb c3i c3ib c3o c3ob c4i c4ib c4z c4zb c4dp c4dpb c4dm c4dmb vddd vss
 
 * p half: c1 and c2 of four units, c3 and c4 of one unit (cu = 50 fF)
@@ -36,6 +36,14 @@ xrefp2p bot2p c2dpb refp vddd sg13_lv_pmos w=4u l=0.13u ; refp at 0.8 V gives th
 xrefn2p bot2p c2dm refn vss sg13_lv_nmos w=2u l=0.13u
 xrefp4p bot4p c4dpb refp vddd sg13_lv_pmos w=1u l=0.13u
 xrefn4p bot4p c4dm refn vss sg13_lv_nmos w=0.5u l=0.13u
+
+* unused plates held: tops at vcmi, bottoms at refn
+xhold12p top12p p12 vcmi vss sg13_lv_nmos w=1u l=0.13u ; holds only, no speed needed
+xhold3p top3p p3 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum, sits on the summing node in d
+xhold4p top4p p4 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
+xpark1p bot1p p12 refn vss sg13_lv_nmos w=1u l=0.13u
+xpark2p bot2p p12 refn vss sg13_lv_nmos w=1u l=0.13u
+xpark4p bot4p p4 refn vss sg13_lv_nmos w=1u l=0.13u
 
 cwsump sump vss 3f ; wire
 cwoutp outp vss 5f ; wire
@@ -77,11 +85,15 @@ xrefn2n bot2n c2dp refn vss sg13_lv_nmos w=2u l=0.13u
 xrefp4n bot4n c4dmb refp vddd sg13_lv_pmos w=1u l=0.13u
 xrefn4n bot4n c4dp refn vss sg13_lv_nmos w=0.5u l=0.13u
 
+* unused plates held: tops at vcmi, bottoms at refn
+xhold12n top12n p12 vcmi vss sg13_lv_nmos w=1u l=0.13u ; holds only, no speed needed
+xhold3n top3n p3 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum, sits on the summing node in d
+xhold4n top4n p4 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
+xpark1n bot1n p12 refn vss sg13_lv_nmos w=1u l=0.13u
+xpark2n bot2n p12 refn vss sg13_lv_nmos w=1u l=0.13u
+xpark4n bot4n p4 refn vss sg13_lv_nmos w=1u l=0.13u
+
 cwsumn sumn vss 3f ; wire
 cwoutn outn vss 5f ; wire
 cwtopn top12n vss 2f ; wire
-
-* output short while sampling
-xshortn outp rst outn vss sg13_lv_nmos w=2u l=0.13u
-xshortp outp rstb outn vddd sg13_lv_pmos w=4u l=0.13u
 .ends

@@ -60,4 +60,11 @@ xsb3n topn phi1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa3n
 xsb3p topn phi1b vcm vdda sg13_lv_pmos w=1u l=0.13u ; as xsa3p
 xsb4n botn phi1 ib vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa4n
 xsb4p botn phi1b ib vdda sg13_lv_pmos w=1u l=0.13u ; as xsa4p
+
+* reset while sampling
+* Both the outputs and the first-stage outputs are shorted. With the outputs alone shorted, the
+* Miller capacitor keeps the first stage's difference for tens of ns and the input pair's gate-drain
+* charge carries it into the next sample. Mid-rail levels need boosted gates at 1.08 V.
+xresetfirst firstp firstn phi1 phi1b vdda vss bootsw
+xresetout outp outn phi1 phi1b vdda vss bootsw
 .ends

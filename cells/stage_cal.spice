@@ -1,7 +1,7 @@
 .subckt stage_cal vinp vinn outp outn refp refn vcm vcmi t55 t65 ib ps pse pa k s dh dl vdda vddd vss
-xlogic k s dh dl ps pse pa latch rst rstb t12 t3 t4 c1i c1ib c1o c1ob c1z c1zb c2i c2ib c2z c2zb
+xlogic k s dh dl ps pse pa latch rst t12 t3 t4 p12 p3 p4 c1i c1ib c1o c1ob c1z c1zb c2i c2ib c2z c2zb
 + c2dp c2dpb c2dm c2dmb c3i c3ib c3o c3ob c4i c4ib c4z c4zb c4dp c4dpb c4dm c4dmb vddd vss stage_logic
-xmdac vinp vinn sump sumn outp outn refp refn vcm vcmi rst rstb t12 t3 t4 c1i c1ib c1o c1ob c1z c1zb
+xmdac vinp vinn sump sumn outp outn refp refn vcm vcmi rst t12 t3 t4 p12 p3 p4 c1i c1ib c1o c1ob c1z c1zb
 + c2i c2ib c2z c2zb c2dp c2dpb c2dm c2dmb c3i c3ib c3o c3ob c4i c4ib c4z c4zb c4dp c4dpb c4dm c4dmb
 + vddd vss mdac_cal
 

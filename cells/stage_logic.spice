@@ -1,4 +1,4 @@
-.subckt stage_logic k s dh dl ps pse pa latch rst rstb t12 t3 t4 c1i c1ib c1o c1ob c1z c1zb c2i c2ib c2z c2zb
+.subckt stage_logic k s dh dl ps pse pa latch rst t12 t3 t4 cfgb p3 cfga c1i c1ib c1o c1ob c1z c1zb c2i c2ib c2z c2zb
 + c2dp c2dpb c2dm c2dmb c3i c3ib c3o c3ob c4i c4ib c4z c4zb c4dp c4dpb c4dm c4dmb vddd vss
 * k and s taken at the start of this stage's own sampling phase
 xflopk kq pse k vddd vddd vss sg13g2_dfrbpq_1
@@ -10,6 +10,9 @@ xconfb cfgb kq sq vddd vss sg13g2_nor2_1
 xnotb t12 cfgb vddd vss sg13g2_inv_1
 xnota t4 cfga vddd vss sg13g2_inv_1
 xtop3 t3 kq sq vddd vss sg13g2_xnor2_1
+
+* plate holds: c1 and c2 in b, c3 outside b and d, c4 in a
+xhold3 p3 t3 vddd vss sg13g2_inv_1
 
 * decision decode
 xdlb dlb dl vddd vss sg13g2_inv_1

@@ -21,7 +21,7 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS):
     frequency = input_frequency()
     # the sine is advanced so that sample n of every chunk sees what it would in one long run
     phase = 360 * frequency * chunk * record * stagebench.PERIOD % 360
-    stop = stagebench.START + (WARMUP + record + LATENCY) * stagebench.PERIOD
+    stop = stagebench.START + periods(record) * stagebench.PERIOD
     first = stagebench.START + WARMUP * stagebench.PERIOD
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
     saved = " ".join(f"v({name})" for name in DECISIONS)
@@ -37,7 +37,12 @@ rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
 {stagebench.transient(stop, 2e-9, "convert.txt", f"v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e) {saved}",
-                      f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}")}"""
+                      f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}\nrusage all")}"""
+
+
+def periods(record=RECORD // CHUNKS):
+    """Clock periods one chunk simulates."""
+    return WARMUP + record + LATENCY
 
 
 def decisions(table, vddd, record=RECORD // CHUNKS):

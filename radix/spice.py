@@ -38,3 +38,15 @@ def run(deck, folder, name):
         detail = "; ".join(errors[:3]) or f"exit {result.returncode}"
         raise RuntimeError(f"ngspice failed on {name}: {detail}")
     return log
+
+
+def cost(log):
+    """Transient CPU seconds and accepted time points from the `rusage all` print of one run."""
+    found = {}
+    for name, pattern in (("seconds", r"Transient analysis time\s*=\s*(\S+)"),
+                          ("points", r"Accepted timepoints\s*=\s*(\S+)")):
+        hits = re.findall(pattern, log)
+        if len(hits) != 1:
+            raise ValueError(f"{name}: {len(hits)} values in the rusage print")
+        found[name] = float(hits[0])
+    return found["seconds"], int(found["points"])

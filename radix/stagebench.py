@@ -153,16 +153,42 @@ def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
 
 
 def gains(vin, vout, high, low, sequence, first):
-    """Gain of each (config, tag) from its two levels; both levels must give digit +1."""
+    """Gain of each configuration from blocks of four samples (c, L0) (c, L0) (c, L1) (c, L1).
+
+    Only the second sample of each level is read, so that every read follows the same configuration
+    and level; both must give digit +1."""
     found = {}
-    for index in range(first, len(sequence), 2):
-        config, level = sequence[index]
-        config2, level2 = sequence[index + 1]
-        if config != config2 or level == level2:
-            raise ValueError("samples must come in pairs of one configuration")
-        if not (high[index] and low[index] and high[index + 1] and low[index + 1]):
+    for index in range(first, len(sequence) - 3, 4):
+        block = sequence[index:index + 4]
+        config = block[0][0]
+        if any(name != config for name, _ in block) or block[0] != block[1] or block[2] != block[3] \
+                or block[1][1] == block[3][1]:
+            raise ValueError("samples must come in blocks of one configuration, each level repeated")
+        reads = (index + 1, index + 3)
+        if not all(high[read] and low[read] for read in reads):
             raise ValueError(f"configuration {config}: a comparator did not give +1 at the test levels")
-        found.setdefault(config, []).append((vout[index + 1] - vout[index]) / (vin[index + 1] - vin[index]))
+        found[config] = (vout[reads[1]] - vout[reads[0]]) / (vin[reads[1]] - vin[reads[0]])
+    if len(found) * 4 != len(sequence) - first:
+        raise ValueError("a configuration is measured twice or a block is incomplete")
+    return found
+
+
+def memory(vin, vout, sequence, first, measured):
+    """Change of a residue per change of the previous sample's residue, per configuration.
+
+    Blocks of four: (A, +FULL) (c, L0) (A, -FULL) (c, L0). The part of the change explained by the
+    sampled input, through the configuration's own gain, is taken out."""
+    found = {}
+    for index in range(first, len(sequence) - 3, 4):
+        (before1, _), (config, level), (before2, _), (config2, level2) = sequence[index:index + 4]
+        if config != config2 or level != level2 or before1 != "A" or before2 != "A":
+            raise ValueError("memory samples must come as (A, +FULL) (c, L) (A, -FULL) (c, L)")
+        previous = vout[index] - vout[index + 2]
+        if not (vout[index] > 0.25 and vout[index + 2] < -0.25):
+            raise ValueError(f"configuration {config}: previous residues {vout[index]:.3f} and "
+                             f"{vout[index + 2]:.3f} are not near full scale of both signs")
+        change = vout[index + 1] - vout[index + 3] - measured[config] * (vin[index + 1] - vin[index + 3])
+        found[config] = change / previous
     return found
 
 
@@ -175,8 +201,9 @@ def delta_deck(preamble, vddd):
     runs = []
     for config in solve.CONFIGS:
         t12, t3, t4 = DELTA_CONTROLS[config]
+        holds = "\n".join(f"alter vp{name} dc = {(1 - on) * vddd}" for name, on in (("12", t12), ("3", t3), ("4", t4)))
         runs.append(f"alter vt12 dc = {t12 * vddd}\nalter vt3 dc = {t3 * vddd}\n"
-                    f"alter vt4 dc = {t4 * vddd}\nrun\n"
+                    f"alter vt4 dc = {t4 * vddd}\n{holds}\nrun\n"
                     f"let units{config.lower()} = -imag(i(vsum)) / -imag(i(vunit))\nprint units{config.lower()}")
     body = "\n".join(runs)
     return f"""* summing-node capacitance by configuration
@@ -191,8 +218,11 @@ vsumn sumn 0 0.3
 vt12 t12 0 0
 vt3 t3 0 0
 vt4 t4 0 0
+vp12 p12 0 0
+vp3 p3 0 0
+vp4 p4 0 0
 {forced}
-xm vcm vcm sump sumn vcm vcm refp refn vcm vcmi 0 vddd t12 t3 t4 0 vddd 0 vddd 0 vddd
+xm vcm vcm sump sumn vcm vcm refp refn vcm vcmi 0 t12 t3 t4 p12 p3 p4 0 vddd 0 vddd 0 vddd
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vddd 0 mdac_cal
 xunit unit 0 cap_cmim w=5.77u l=5.77u
 vunit unit 0 dc 0 ac 1
@@ -222,7 +252,10 @@ def deltas(folder, header, netlist, vddd):
 
 
 WARMUP = 2
-STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS]
+FULL = 0.38
+STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS for _ in range(2)]
+MEMORY = [sample for config in solve.CONFIGS
+          for sample in (("A", FULL), (config, LEVELS[0]), ("A", -FULL), (config, LEVELS[0]))]
 TOGGLED = [("A", LEVELS[0]), ("B", LEVELS[0]), ("A", LEVELS[1]), ("B", LEVELS[1])]
 
 
@@ -235,16 +268,16 @@ def toggled_pairs(vin, vout, high, low, base):
     return gain_a, gain_b
 
 
-def measure_stage(stage, folder, header, netlist, delta, vddd, toggle=True):
-    """Solve the gain of one calibrated stage from its four configurations on transistors."""
-    sequence = [STATIC[0]] * WARMUP + STATIC + (TOGGLED if toggle else [])
+def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
+    """Solve the gain of one calibrated stage from its four configurations on transistors; with extra,
+    also the memory and the toggled-S run."""
+    sequence = [STATIC[0]] * WARMUP + STATIC + (MEMORY + TOGGLED if extra else [])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain"))
     spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")
     vin, vout, high, low = residues(table, stage, len(sequence), vddd)
     end = WARMUP + len(STATIC)
-    static = gains(vin[:end], vout[:end], high, low, sequence[:end], WARMUP)
-    measured = {config: values[0] for config, values in static.items()}
+    measured = gains(vin[:end], vout[:end], high, low, sequence[:end], WARMUP)
     ratio_ab = measured["A"] / measured["B"]
     ratio_cd = measured["C"] / measured["D"]
     solution = solve.solve(ratio_ab, ratio_cd, delta)
@@ -256,7 +289,9 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, toggle=True):
         "direct": measured["A"],
         "error_pct": 100 * (solution.gain - measured["A"]) / measured["A"],
     }
-    if toggle:
-        gain_a, gain_b = toggled_pairs(vin, vout, high, low, end)
+    if extra:
+        stop = end + len(MEMORY)
+        found["memory"] = memory(vin[:stop], vout[:stop], sequence[:stop], end, measured)
+        gain_a, gain_b = toggled_pairs(vin, vout, high, low, stop)
         found["toggle_pct"] = 100 * max(abs(gain_a / measured["A"] - 1), abs(gain_b / measured["B"] - 1))
     return found

@@ -50,23 +50,61 @@ def test_residues_fail_on_a_short_record():
         stagebench.residues(synthetic(1, 3, [0.1] * 3, [0.0] * 3), 1, 6, 1.2)
 
 
-def test_gains_and_ratios():
+def test_gains_read_the_repeated_samples():
     sequence = [("A", 0.16)] * 2 + stagebench.STATIC
     gain = {"A": 1.95, "B": 1.90, "C": 1.22, "D": 1.21}
     vin = np.array([level for _, level in sequence])
     vout = np.array([gain[config] * level - 0.3 for config, level in sequence])
+    # first samples of each level carry a previous residue, which must not be read
+    vout[2::2] += 0.05
     ones = np.ones(len(sequence), dtype=bool)
-    found = stagebench.gains(vin, vout, ones, ones, sequence, 2)
-    assert {name: value[0] for name, value in found.items()} == pytest.approx(gain)
+    assert stagebench.gains(vin, vout, ones, ones, sequence, 2) == pytest.approx(gain)
     ones[5] = False
     with pytest.raises(ValueError):
         stagebench.gains(vin, vout, ones, ones, sequence, 2)
 
 
-def test_gains_need_pairs():
-    sequence = [("A", 0.16), ("B", 0.36)]
+def test_gains_need_repeated_blocks():
+    sequence = [("A", 0.16), ("A", 0.36), ("A", 0.16), ("A", 0.36)]
     with pytest.raises(ValueError):
-        stagebench.gains(np.array([0.16, 0.36]), np.zeros(2), np.ones(2, bool), np.ones(2, bool), sequence, 0)
+        stagebench.gains(np.array([0.16, 0.36] * 2), np.zeros(4), np.ones(4, bool), np.ones(4, bool), sequence, 0)
+    with pytest.raises(ValueError):
+        stagebench.gains(np.zeros(3), np.zeros(3), np.ones(3, bool), np.ones(3, bool), sequence[:3], 0)
+
+
+def memory_record(leak):
+    """Residues of the memory blocks with a known share of the previous residue in each."""
+    gain = {"A": 1.95, "B": 1.90, "C": 1.22, "D": 1.21}
+    vin, vout = [], []
+    previous = 0.0
+    for config, level in stagebench.MEMORY:
+        residue = gain[config] * level - 0.4 * (level > 0.1) + 0.4 * (level < -0.1) + leak[config] * previous
+        vin.append(level)
+        vout.append(residue)
+        previous = residue
+    return np.array(vin), np.array(vout), gain
+
+
+def test_memory_finds_each_configuration_share():
+    leak = {"A": 1e-3, "B": -3.5e-3, "C": 0.0, "D": 2e-4}
+    vin, vout, gain = memory_record(leak)
+    assert stagebench.memory(vin, vout, stagebench.MEMORY, 0, gain) == pytest.approx(leak, abs=1e-6)
+
+
+def test_memory_takes_out_the_input_change():
+    vin, vout, gain = memory_record({name: 0.0 for name in "ABCD"})
+    vin[1] += 1e-3
+    vout[1] += gain["A"] * 1e-3
+    assert stagebench.memory(vin, vout, stagebench.MEMORY, 0, gain)["A"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_memory_needs_full_scale_of_both_signs():
+    vin, vout, gain = memory_record({name: 0.0 for name in "ABCD"})
+    vout[0], vout[2] = vout[2], vout[0]
+    with pytest.raises(ValueError):
+        stagebench.memory(vin, vout, stagebench.MEMORY, 0, gain)
+    with pytest.raises(ValueError):
+        stagebench.memory(vin, vout, stagebench.STATIC[:8], 0, gain)
 
 
 def test_toggled_pairs():
