@@ -10,7 +10,7 @@ from radix import figures, solve, spice, stagebench  # noqa: E402
 
 def main():
     if os.environ.get("SIGNOFF_SEED") and not os.environ.get("RADIX_SWEEP"):
-        # three stage benches a sample, about 25 CPU-minutes, do not fit CI ten times over
+        # three stage benches a sample, about 60 CPU-minutes, do not fit CI ten times over
         print("gainsolve: mismatch samples are not run in this bench; see signoff/pending")
         sys.exit(1)
     header, netlist, folder = spice.environment()

@@ -33,8 +33,8 @@ xm14 ib1 cascode foot1 vss sg13_lv_nmos w=2u l=2u ng=1 m=10 $ cascode
 xm15 foot1 mirror vss vss sg13_lv_nmos w=2u l=8u ng=1 m=10 $ ten units, 20 uA
 xm16 ib2 cascode foot2 vss sg13_lv_nmos w=2u l=2u ng=1 m=10 $ cascode
 xm17 foot2 mirror vss vss sg13_lv_nmos w=2u l=8u ng=1 m=10 $ ten units, 20 uA
-xm18 ib3 cascode foot3 vss sg13_lv_nmos w=2u l=2u ng=1 m=6 $ cascode
-xm19 foot3 mirror vss vss sg13_lv_nmos w=2u l=8u ng=1 m=6 $ six units, 12 uA
+xm18 ib3 cascode foot3 vss sg13_lv_nmos w=2u l=2u ng=1 m=10 $ cascode
+xm19 foot3 mirror vss vss sg13_lv_nmos w=2u l=8u ng=1 m=10 $ ten units, 20 uA as stage 2, for settling in b and the toggled gain
 xm20 ib4 cascode foot4 vss sg13_lv_nmos w=2u l=2u ng=1 m=5 $ cascode
 xm21 foot4 mirror vss vss sg13_lv_nmos w=2u l=8u ng=1 m=5 $ five units, 10 uA
 xm22 ib5 cascode foot5 vss sg13_lv_nmos w=2u l=2u ng=1 m=5 $ cascode

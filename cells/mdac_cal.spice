@@ -37,7 +37,9 @@ xrefn2p bot2p c2dm refn vss sg13_lv_nmos w=2u l=0.13u
 xrefp4p bot4p c4dpb refp vddd sg13_lv_pmos w=1u l=0.13u
 xrefn4p bot4p c4dm refn vss sg13_lv_nmos w=0.5u l=0.13u
 
-* unused plates held: tops at vcmi, bottoms at refn
+* unused plates held: tops at vcmi, bottoms at refn here and at refp in the n half
+* Opposite references leave the pair's common mode at 0.6 V when a plate is parked, so no charge is
+* pumped into vcmi. With both halves at refn each change of configuration moved vcmi by 10 mV.
 xhold12p top12p p12 vcmi vss sg13_lv_nmos w=1u l=0.13u ; holds only, no speed needed
 xhold3p top3p p3 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum, sits on the summing node in d
 xhold4p top4p p4 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
@@ -75,7 +77,7 @@ xin2n vinn bot2n c2i c2ib vddd vss bootsw
 xzero2n vcm bot2n c2z c2zb vddd vss bootsw
 xin3n vinn bot3n c3i c3ib vddd vss bootsw
 xfb3n outn bot3n c3o c3ob vddd vss bootsw
-xpark3n bot3n t12 refn vss sg13_lv_nmos w=1u l=0.13u ; refn outside b, also its level in d
+xpark3n bot3n p12 refp vddd sg13_lv_pmos w=2u l=0.13u ; refp outside b, also its level in d
 xin4n vinn bot4n c4i c4ib vddd vss bootsw
 xzero4n vcm bot4n c4z c4zb vddd vss bootsw
 
@@ -85,13 +87,13 @@ xrefn2n bot2n c2dp refn vss sg13_lv_nmos w=2u l=0.13u
 xrefp4n bot4n c4dmb refp vddd sg13_lv_pmos w=1u l=0.13u
 xrefn4n bot4n c4dp refn vss sg13_lv_nmos w=0.5u l=0.13u
 
-* unused plates held: tops at vcmi, bottoms at refn
+* unused plates held: tops at vcmi, bottoms at refp
 xhold12n top12n p12 vcmi vss sg13_lv_nmos w=1u l=0.13u ; holds only, no speed needed
 xhold3n top3n p3 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum, sits on the summing node in d
 xhold4n top4n p4 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
-xpark1n bot1n p12 refn vss sg13_lv_nmos w=1u l=0.13u
-xpark2n bot2n p12 refn vss sg13_lv_nmos w=1u l=0.13u
-xpark4n bot4n p4 refn vss sg13_lv_nmos w=1u l=0.13u
+xpark1n bot1n t12 refp vddd sg13_lv_pmos w=2u l=0.13u ; pmos for refp, as the reference switches
+xpark2n bot2n t12 refp vddd sg13_lv_pmos w=2u l=0.13u
+xpark4n bot4n t4 refp vddd sg13_lv_pmos w=2u l=0.13u
 
 cwsumn sumn vss 3f ; wire
 cwoutn outn vss 5f ; wire

@@ -65,6 +65,10 @@ xsb4p botn phi1b ib vdda sg13_lv_pmos w=1u l=0.13u ; as xsa4p
 * Both the outputs and the first-stage outputs are shorted. With the outputs alone shorted, the
 * Miller capacitor keeps the first stage's difference for tens of ns and the input pair's gate-drain
 * charge carries it into the next sample. Mid-rail levels need boosted gates at 1.08 V.
-xresetfirst firstp firstn phi1 phi1b vdda vss bootsw
-xresetout outp outn phi1 phi1b vdda vss bootsw
+* ctlb must move before ctl, else the discharge device and the follower short the node to
+* ground at each edge, so ctl is phi1 inverted twice.
+xmi3n phi1d phi1b vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives two small gates
+xmi3p phi1d phi1b vdda vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos for equal edges
+xresetfirst firstp firstn phi1d phi1b vdda vss bootsw
+xresetout outp outn phi1d phi1b vdda vss bootsw
 .ends

@@ -147,30 +147,32 @@ was rerun with the summing nodes, plates and outputs saved, and its netlists wer
        residue carried 1.3e-3 (A) to 3.5e-3 (B) of the previous residue. Read through the gain bench's
        order, this took R_CD to 1.00057 against about 1.0023 and the solved gain 1.3 to 1.7 % off.
      - breaks gain_solve and the calibration
-     - ota_cal shorts both its outputs and its first-stage outputs through bootstrapped switches while
-       the stage samples. The gain bench reads each configuration after a repeat of the same
-       configuration and level.
+     - ota_cal shorts both its outputs and its first-stage outputs while the stage samples. The gain
+       bench reads each configuration after a repeat of the same configuration and level.
      - gainsolve prints ``memory_pct`` and ``toggle_pct``; project rows memory and toggle, at most
        0.05 % at every corner
    * - L2
      - Unused plates float. Leaving B, C3's top plate was cut off before its bottom plate was parked and
        fell to 0.048 V, and C1 and C2 floated through the whole of B.
      - breaks calibration at fast
-     - Every unused top plate is held at vcmi and every unused bottom plate at refn (mdac_cal, driven by
-       stage_logic).
+     - Every unused top plate is held at vcmi, and every unused bottom plate at refn (p half) or refp
+       (n half), so that parking moves no common-mode charge into vcmi.
      - gainsolve at every corner, whose toggled run alternates A and B with residues near full scale
    * - L3
      - reltol 1e-3 moved G_B by 0.2 % and R_CD from 1.00057 to 1.00112.
      - masks gain_solve
      - Gain benches stay at reltol 1e-4.
-     - doc/failures.rst, "Simulator tolerance and the gain figures"
+     - Design failures, "Simulator tolerance and the gain figures" (a run at 1e-5 agrees within 1e-5 on
+       R_CD)
    * - L4
      - The converter deck stopped with "timestep too small" at the supply node at a clock edge.
      - blocks convert_typical
-     - See doc/failures.rst, "Converter deck stops at a clock edge".
-     - convert at tt, slow and fast in CI
+     - Not fixed. The experiments so far are in Design failures, "Time step collapse at the clock
+       edges".
+     - convert at tt, slow and fast in CI; convert_typical and analog_power stay in ``signoff/pending``
    * - L5
      - The converter cost about 55 CPU-seconds a clock period at tt, so three corners did not fit CI.
      - blocks every-corner rows
-     - See doc/failures.rst, "Simulation cost of the whole converter".
-     - convert prints its CPU-seconds a clock period at every corner; CI wall time with the results
+     - KLU in every transient deck. The 30 CPU-seconds a period at slow is not met.
+     - convert prints ``cpu_s_per_period`` at every corner once it finishes; Design failures,
+       "Simulation cost of the whole converter"

@@ -65,43 +65,108 @@ taps now carry 14 to 38 pF.
 
 Time step collapse at the clock edges
 -------------------------------------
-With the clock generator in the deck, the converter and stage decks stopped with "timestep too small"
-at the node between the supply resistor and its 1 nH, mostly at the second rising clock edge. Local
-decoupling (cell decap, 4 pF with a damping rppd on each supply in every stage), a 2 ns step limit,
-maxord=2 and a damping resistor across the bench inductors did not cure it, and a 1 ns limit did at 20 %
-more time points. What cured it was a 10 Gohm shunt on every node (ngspice option rshunt), which gives the
-bootstrap and latch nodes that float between edges a path to ground. It carries 0.1 nA at 1 V, far below
-the leakage of the switches on those nodes. It carried a 2.3 us check of the converter deck past the
-edges that had failed, but in the CI run of 2026-12-20 three of the four converter chunks still stopped
-the same way at later edges (2.5 to 2.9 us), so convert_typical and analog_power have no figure yet. The
-cause is not found. The stage benches now take the four phases from bench
-sources with clkgen's timing. This also removed clkgen's own edges, which alone cost 300 to 490 time
-points a period.
+With the clock generator in the deck, the converter deck stops with "timestep too small" at the first
+point of a rising edge of the bench clock, the breakpoint where the edge starts. Local decoupling, a 2 ns
+step limit, maxord=2 and a damping resistor across the bench inductors did not cure it. A 10 Gohm shunt
+on every node (ngspice option rshunt) only delays it: without it the first converter stopped at 2.1 us,
+with it at 2.45 to 2.9 us. The stage benches take the four phases from bench sources with clkgen's timing
+and have not stopped at any corner. The cause is not found. What was seen in scratch runs of the first
+2.05 to 2.75 us of the deck on 2026-12-20:
+
+- The node that ngspice names is the first node in its own order that fails the convergence test, not
+  the node with the largest error. Moving the bench sources below the converter made the same failure
+  name clkgen's input node. At the last point the solver took over 1,300 iterations at every step size
+  down to 2.5e-21 s.
+- At the last accepted point only the bootstrapped gates (up to input plus vddd), stack nodes inside
+  standard cells (down to -0.21 V) and, in the first converter, each bootstrapped switch's boost
+  capacitor bottom plate (-0.35 V once a period) lay outside the rails.
+- The deck ran through 2.35 to 2.75 us when the clock generator was replaced by bench phase sources, when
+  the 1 nH bench inductors were replaced by 1 mohm, and when 10 pF was placed at the bench side of each
+  inductor (tt only: the same deck stopped at 2.05 us at slow). It also stopped with the decap resistors
+  at 0 ohm, with maxord=1, with method=trap, with gmin=1e-10, with abstol=1e-10 at tt (which passed at
+  slow), and with the clock buffers halved.
+- The amplifier reset makes it earlier. With the reset's bootstrapped switches driven ctl first and
+  ctlb one inverter later, the discharge device and the follower shorted the amplifier's nodes to ground
+  at each edge, and every corner stopped at the second or third edge (2.05 to 2.15 us). With the order
+  mended the deck ran to 2.35 us at tt and still stopped at 2.05 us at slow, and a transmission-gate reset
+  in place of the bootstrapped one stopped at 2.1 us at tt.
+
+A clamp from each boost capacitor's bottom plate to the switch input was tried against the -0.35 V and
+removed again, because at turn-off it overlaps the discharge device and pulls the input to ground for one
+gate delay. convert_typical and analog_power have no figure, and the converter's cost a clock period is
+measured only up to the stop (see the next entry).
 
 Simulation cost of the whole converter
 --------------------------------------
 The plan counted 4 us a device and Newton iteration and about 1,100 devices. The converter has about
-2,100 devices and costs 31 ms an iteration at typical, with about 1,200 time points and 4,000 iterations a
-period, which is about two minutes a period. In the CI run of 2026-12-20 its four 16-sample chunks took 30 to 45
-CPU-minutes each at typical, about 2.5 CPU-hours with the stage benches that give the weights. The
-record runs as four parallel chunks of sixteen samples, each with its own warm-up and the sine advanced so
-that every sample sees what it would in one run. CI runs the whole converter at typical only. The
-slow-corner run, for which under 20 minutes on one core was wanted, is not met and is not measured yet.
-The largest share of the time points comes from the standard-cell edges: one inverter driven by a 150 ps
-clock costs about 50 points an edge at reltol 1e-4, and reltol 1e-3 fails at the supply ramp.
+2,100 devices: stage_logic 594 over three stages, mdac_cal 546 (162 of them in bootstrapped switches),
+the fifteen comparators 435 (16 of each comparator's 29 are output buffers, keepers and drivers) and
+clkgen 58. In the CI run of 2026-12-20 its four 16-sample chunks took 30 to 45 CPU-minutes each at
+typical. The record runs as four parallel chunks of sixteen samples, each with its own start-up and
+warm-up, and the sine advanced so that every sample sees what it would in one run.
+
+Scratch runs of the first converter at tt on 2026-12-20, with KLU, stopped at the first failing edge,
+gave 642 to 654 accepted points and about 73 CPU-seconds a clock period, after 133 s for the supply ramp
+and bias start-up. Of that, loading the device models took 90 %, and 29 % of the attempted points were
+rejected. With the bench inductors replaced by 1 mohm the same deck took 407 to 435 points and 53
+CPU-seconds a period, because the supply ringing near 1 GHz adds about a third of the points. The
+converter after the changes of the review costs 60 to 72 CPU-seconds a period at tt over the periods it
+runs. The 30 CPU-seconds a period asked at slow is not met, and slow is not measured because the deck
+stops at its second edge there. KLU is now set in every transient deck. trtol=20 cut a stage deck's cost
+by 33 % but moved R_CD by 4.5e-5 and the solved gain by 0.04 %, so the gain decks keep the default.
 
 Gain solve misses the direct gain by 1.3 to 1.7 %
 -------------------------------------------------
-At typical, stages 1 to 3 measure G_A = 1.937, G_B = 1.861, G_C = 1.204 and G_D = 1.203 (stage 1). A and
-B alone fit A = 108 and x = 5, which agrees with the amplifier's 41 dB. C and D differ by only 0.054 %,
-where C3's 1.07 Cu on the summing node should cost 0.25 % at that gain, so R_CD reads 1.0005 and the solve
-returns A of about 500 and a gain 1.4 % above the direct one. Tightening reltol to 1e-5 moved R_CD by
-1.3e-5 only, so the cause is in the circuit, not the simulator. The likely cause is that the input pair's
-gate-drain capacitance couples the summing node to the first-stage output, which follows the output
-through the second stage. That charge acts as extra feedback capacitance (about 2.8 fF), so it enters like
-w but with the second stage's gain, which varies over the different residue ranges of A and B against C and
-D. The fix is still open: candidates are a cascode or a smaller input pair to cut the coupling, and C and D
-levels that give the same residue range as A. The gain_solve rows stay pending with this figure.
+At typical, stages 1 to 3 read G_C and G_D only 0.054 % apart, where C3's 1.07 Cu on the summing node
+should cost about 0.25 %, so R_CD read 1.0006 and the solve returned a gain 1.3 to 1.7 % above the
+direct one (CI run of 2026-12-20). Tightening reltol to 1e-5 moved R_CD by 1.3e-5 only. The first
+explanation, input-pair gate-drain coupling, did not hold. The cause was the stage's memory, described in
+the next entry, read through the order of the gain bench.
+
+Stage memory from an incomplete amplifier reset
+-----------------------------------------------
+The only reset of ota_cal was a 2/4 um transmission gate across its outputs while the stage sampled. At
+mid-rail it was too weak to hold the second stage, whose Miller capacitor then kept the first stage's
+difference for tens of ns, and the input pair's gate-drain charge carried it into the next sample. The
+residue carried 1.3e-3 (A) to 3.5e-3 (B) of the previous residue, and each configuration's first sample in
+the gain bench followed another configuration's other level. ota_cal now shorts both its outputs and its
+first-stage outputs through bootstrapped switches for the whole sampling phase, and the transmission gate
+is gone. At the sampling edge both differences are now under 1 uV, and the memory is 0.0025 % at tt and
+0.011 % at slow (B, the worst configuration). R_CD reads 1.00253 at tt and the solved gain of stage 1 is
+0.11 % below the direct one (0.15 % at slow, where there was no solution before). These are scratch runs
+of the stage 1 gain deck made on 2026-12-20. The gain bench now reads every configuration after a repeat
+of the same configuration and level.
+
+Floating capacitor plates
+-------------------------
+Leaving B, C3's top plate was cut off from the summing node one gate delay before its bottom plate was
+parked at refn, so it fell by 0.9 of B's last residue (0.048 V through C), and C1 and C2 floated
+through the whole of B. mdac_cal now holds every unused top plate at vcmi and every unused bottom plate
+at a reference, through minimum switches driven by stage_logic (C1 and C2 in B, C3 outside B and D, C4
+in A). In the scratch runs the plates sit within 0.275 to 0.322 V (tops) and 0.40 to 0.80 V (bottoms)
+between edges.
+
+Parked plates pump vcmi
+-----------------------
+With every parked bottom plate at refn, the gains of A and B with S toggled every sample lay 0.040 %
+(tt) and 0.068 % (fast) from their static values, against the 0.05 % that R_AB's budget allows. The
+memory figure stayed under 0.004 %, so the cause was not the previous residue. In the saved nodes the
+summing-node common mode in B's amplify phase sat 9 mV lower after an A sample than after a B sample. A
+parked pair of bottom plates moves from the output common mode (0.6 V) to refn, and the top plates,
+held at vcmi, pass that charge to vcmi's 12 kohm divider. Parking at vcm instead made it worse (0.078 %
+at tt, 0.10 % at fast), because the same charge then moved the ladder's vcm, which is also the
+amplifier's common-mode reference: the output common mode wandered by 20 mV. The p half now parks at
+refn and the n half at refp, so a parked pair keeps its common mode at 0.6 V and no charge reaches either
+node. Toggled gains are then 0.010 % (tt) and 0.035 % (fast) from static. These are scratch runs of the
+stage 1 gain deck made on 2026-12-20.
+
+Simulator tolerance and the gain figures
+----------------------------------------
+A stage deck at reltol 1e-3 ran 2.6 times faster than at 1e-4 but moved G_B by 0.2 % and R_CD from
+1.00057 to 1.00112, so the gain decks stay at 1e-4. The stage 1 gain deck at tt was rerun at reltol 1e-5
+with KLU on the same cells: G_A moved by 4e-5 of itself, R_CD by 1e-5 (1.002532 against 1.002542), the
+solved gain's error by 0.001 % (-0.111 % against -0.112 %) and the toggled gain of B by 0.001 %. These
+are scratch runs made on 2026-12-20.
 
 Settling judged against a run with a longer clock
 -------------------------------------------------

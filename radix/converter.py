@@ -25,6 +25,7 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS):
     first = stagebench.START + WARMUP * stagebench.PERIOD
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
     saved = " ".join(f"v({name})" for name in DECISIONS)
+    measures = f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}\nrusage all"
     return f"""* whole converter, coherent sine
 {preamble}
 {stagebench.supplies(clock="converter")}
@@ -37,7 +38,7 @@ rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
 {stagebench.transient(stop, 2e-9, "convert.txt", f"v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e) {saved}",
-                      f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}\nrusage all")}"""
+                      measures)}"""
 
 
 def periods(record=RECORD // CHUNKS):

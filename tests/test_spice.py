@@ -20,3 +20,11 @@ def test_cost_reads_transient_time_and_points():
 def test_cost_fails_on_a_missing_or_garbled_print(log):
     with pytest.raises(ValueError):
         spice.cost(log)
+
+
+def test_converter_deck_prints_its_cost():
+    from radix import converter
+    deck = converter.deck("* nothing", 1.2, chunk=1)
+    assert "rusage all" in deck and "meas tran supply_current" in deck
+    assert deck.index("meas tran") < deck.index("rusage all") < deck.index("wrdata")
+    assert converter.periods() == converter.WARMUP + converter.RECORD // converter.CHUNKS + converter.LATENCY
