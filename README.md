@@ -57,16 +57,16 @@ Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Cell | Function |
 |---|---|
-| bias | constant-gm generator with start-up; ib1, ib2 about 19 uA, ib3 11 uA, ib4 to ib6 9 uA at typical; vcmi from a vdda/4 rppd divider |
+| bias | constant-gm generator with start-up; ib1 to ib3 about 19 uA, ib4 to ib6 9 uA at typical; vcmi from a vdda/4 rppd divider |
 | ladder | rppd string from refp to refn, taps 0.50 to 0.70 V, 14 to 38 pF of cap_cmim on each tap |
 | clkgen | non-overlapping phi1, phi2 and early phi1e, phi2e from clk, kit standard cells |
-| ota_cal, ota_plain | two-stage Miller OTA with PMOS input pair and switched-capacitor CMFB; 39 to 44 dB; 257 uA and 41 uA at typical |
+| ota_cal, ota_plain | two-stage Miller OTA with PMOS input pair and switched-capacitor CMFB; 39 to 44 dB; 257 uA and 41 uA at typical; ota_cal shorts its outputs and its first-stage outputs through bootstrapped switches while the stage samples |
 | bootsw | bootstrapped NMOS switch, gate one supply above its input |
-| mdac_cal | C1 = C2 = 4 Cu, C3 = C4 = 1 Cu per side (Cu = 50 fF, each unit its own instance), top-plate switches, bootstrapped bottom-plate switches, reference switches |
+| mdac_cal | C1 = C2 = 4 Cu, C3 = C4 = 1 Cu per side (Cu = 50 fF, each unit its own instance), top-plate switches, bootstrapped bottom-plate switches, reference switches; unused top plates held at vcmi and unused bottom plates at refn (p half) or refp (n half) |
 | mdac_plain | flip-around MDAC with C1 = C2 = 1 Cu and transmission gates |
 | cmp | StrongARM latch with equal signal and threshold pairs, held by a latch stage |
 | stage_logic, stage_logic_plain | decision decode, switch drivers, k and s taken on the stage's early sampling edge |
-| decap | 4 pF of damped decoupling on each supply, one per stage |
+| decap | 4 pF of decoupling on each supply behind 10 ohm of rppd, one per stage |
 
 The configurations of a calibrated stage are set by k and s:
 
