@@ -93,7 +93,9 @@ and have not stopped at any corner. The cause is not found. What was seen in scr
 
 A clamp from each boost capacitor's bottom plate to the switch input was tried against the -0.35 V and
 removed again, because at turn-off it overlaps the discharge device and pulls the input to ground for one
-gate delay. convert_typical and analog_power have no figure, and the converter's cost a clock period is
+gate delay. Raising each decap's damping resistor from 10 ohm to 39 ohm, to damp the 1 GHz ringing
+of the six stages' 24 pF against 1 nH, made the stage decks stop in the supply ramp at slow (3.3 ns), so
+the decap is back at 10 ohm. convert_typical and analog_power have no figure, and the converter's cost a clock period is
 measured only up to the stop (see the next entry).
 
 Simulation cost of the whole converter

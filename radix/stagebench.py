@@ -64,9 +64,10 @@ def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench"):
 def transient(stop, step_limit, file, saved, measures=""):
     """Transient analysis and the control block that writes the saved vectors.
 
-    Without a shunt conductance on every node the decks stop at a clock edge ("timestep too small"
-    at the supply); 10 Gohm is far below any leakage that matters here. KLU runs these decks 15 %
-    faster than the default solver but breaks .noise, so it is set here and not for every bench."""
+    A 10 Gohm shunt on every node, far below any leakage that matters here, lets the stage decks run
+    and delays the converter deck's stop at a clock edge ("timestep too small") without curing it.
+    KLU runs these decks 10 to 20 % faster than the default solver but breaks .noise, so it is set
+    here and not for every bench."""
     after = f"{measures}\n" if measures else ""
     return f""".option rshunt=1e10 klu
 .tran 1n {stop:.6g} 0 {step_limit * 1e9:g}n

@@ -20,36 +20,38 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 ## Results
 
-The run is the CI run of `.ci/run` on a clean clone on 2026-12-20 (8 cores, signoff 1.6c). Where that run
-reports only the worst corner, the other corners of stability, bias_startup, noise_estimate and the
-systematic offset are from `signoff sim` runs of the same benches on the same day, whose worst values agree
-with it. Every figure is on the schematic, because no block is drawn yet.
+Every figure below is on the schematic, because no block is drawn yet. Figures marked (CI) come from the
+run of `.ci/run` on a clean clone of commit 5765c9f on 2026-12-20 (8 cores, signoff 1.6c), read from the
+logs of each corner; that run was stopped before it ended, so rows without (CI) give the scratch runs of
+the stage gain decks made on 2026-12-20 (stage 1 with the final cells at tt, the other figures with cells
+that differ only in the amplifier reset's switch order and in the decap resistor) or the first
+converter's CI run of 2026-12-20, as marked.
 
-| Row (the specification's) | Limit | tt | slow | fast | Source | Status |
-|---|---|---|---|---|---|---|
-| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | no value: the deck stopped | not run | not run | schematic | pending |
-| analog_power | at most 1.2 mW | 0.95 mW over the chunks that ran, not judged | | | schematic | pending |
-| convert: codes against the model | at most 1.0 LSB rms | no model | no model | no model | | pending |
-| settling, slowest configuration | at most 0.1 % | 0.0145 % | 0.503 % | 0.0208 % | schematic | pending (needs the extracted layout; slow misses) |
-| gain_solve, worst stage | at most 0.3 % | 1.71 % | no solution | 0.318 % | schematic | pending |
-| gain_solve_mismatch | at most 0.3 % | not run | | | | pending |
-| supply_ripple, input-referred | at most 0.78 mV | 0.114 mV | 0.184 mV | 0.120 mV | schematic | met on the schematic; the extracted figure waits for the layout |
-| comparator_offset_high, 3 sigma about the mean (30 samples) | within 60 mV | 29.8 mV | | | schematic | met |
-| comparator_offset_low, 3 sigma about the mean (30 samples) | within 60 mV | 30.3 mV | | | schematic | met |
-| stability_differential, least phase margin | at least 60 deg | 69.9 deg | 68.2 deg | 70.8 deg | schematic | met |
-| stability_common_mode, least phase margin | at least 45 deg | 102.2 deg | 99.1 deg | 104.6 deg | schematic | met |
-| bias_startup | at most 5 us | 0.96 us | 0.40 us | 1.27 us | schematic | met |
-| noise_estimate (an estimate from .noise plus kT/C) | none | 277 uV | 239 uV | 317 uV | schematic | stretch, printed |
-| offset_systematic_high and _low (project rows, no mismatch) | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | schematic | met |
-| sndr, logic and flow rows | | | | | | pending (not built) |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | no value: two of four chunks stop at 2.15 us (CI) | | | pending |
+| analog_power | at most 1.2 mW | no value: the deck stops (CI) | | | pending |
+| convert: codes against the model | at most 1.0 LSB rms | no model | no model, a chunk stops at 2.05 us (CI) | no model | pending |
+| settling, slowest configuration | at most 0.1 % | 0.0168 % (CI) | 0.466 % (CI) | 0.0116 % (CI) | pending (slow misses; the row also needs the extracted layout) |
+| gain_solve, stage 1 / stage 3 (scratch) | at most 0.3 % | -0.017 % / -0.099 % | -0.024 % (stage 3) | -0.112 % / -0.218 % | met in the scratch runs |
+| gain_solve_mismatch | at most 0.3 % | not run | | | pending |
+| memory (project row), worst configuration (scratch) | at most 0.05 % | 0.0031 % | 0.0114 % (stage 3) | 0.0009 % (stage 3) | met in the scratch runs |
+| toggle (project row), toggled S against static (scratch) | at most 0.05 % | 0.0077 % (stage 1), 0.038 % (stage 3) | 0.017 % (stage 3) | 0.089 % (stage 3) | pending (fast misses) |
+| supply_ripple, input-referred (first converter, CI) | at most 0.78 mV | 0.114 mV | 0.184 mV | 0.120 mV | not rerun on the final cells |
+| comparator_offset_high and _low, 3 sigma about the mean (first converter, CI) | within 60 mV | 29.8 and 30.3 mV | | | comparator unchanged |
+| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 69.3 and 102.2 deg (signoff sim with the first reset) | | | slow and fast not rerun on the final cells |
+| bias_startup (first converter) | at most 5 us | 0.96 us | 0.40 us | 1.27 us | bias core unchanged |
+| sndr, logic and flow rows | | | | | pending (not built) |
 
-The gain solve, the settling tail at slow, the converter deck that stops at a clock edge and the cost of
-the converter run are described in doc/failures.rst. That CI run took 68 minutes on 8 cores (398
-CPU-minutes) and ended SIGNOFF FAIL, because convert_typical and analog_power had no pending row yet. Both
-rows were added to `signoff/pending` afterwards, and rows that had nothing failing were taken off it; the
-whole run has not been repeated since. The whole-converter run costs 30 to 45 CPU-minutes
-for each of its four 16-sample chunks at typical, so the slow-corner run is not under 20 minutes on one core
-and is not run in CI (`make sweep-convert` runs it; it has not been run yet).
+The converter deck stops with "timestep too small" at a rising edge of the bench clock (2.05 to 2.15 us
+in the CI run), so convert_typical and analog_power have no figure; the experiments are in the design
+failures notes, "Time step collapse at the clock edges". The stage benches, which take their phases from
+bench sources, finish at every corner. Over the periods that it runs, the converter costs 60 to 72
+CPU-seconds a clock period at tt (scratch runs of 2026-12-20), against the 30 CPU-seconds a period at
+slow that the simulation budget asks; slow is not measured because the deck stops at its second edge
+there. The CI run was stopped after 90 minutes on 8 cores, still running the gain benches, the supply
+bench and the offset samples, so the CI time is over the 45 minutes asked; each command bench's
+ngspice runs share the cores with the other benches', about 30 at once.
 
 Rows marked pending are listed with their reasons in `signoff/pending`.
 
