@@ -47,11 +47,12 @@ def main():
     print(f"analog_mw = {-current * vdd * 1e3:.4f}")
     print(f"sndr_db = {spectrum.sndr(calibrated, converter.CYCLES):.2f}")
 
-    # transient CPU time over the clock periods run, the supply ramp and bias start-up included
+    # transient analysis time over the clock periods run, the supply ramp and bias start-up included;
+    # it is elapsed time, so it reads high when the benches share the cores
     costs = [spice.cost(log) for log in logs]
     periods = converter.CHUNKS * converter.periods()
-    print(f"chunk CPU seconds: " + ", ".join(f"{seconds:.0f}" for seconds, _ in costs))
-    print(f"cpu_s_per_period = {sum(seconds for seconds, _ in costs) / periods:.2f}")
+    print("chunk analysis seconds: " + ", ".join(f"{seconds:.0f}" for seconds, _ in costs))
+    print(f"analysis_s_per_period = {sum(seconds for seconds, _ in costs) / periods:.2f}")
     print(f"points_per_period = {sum(points for _, points in costs) / periods:.0f}")
 
 

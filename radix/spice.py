@@ -41,7 +41,9 @@ def run(deck, folder, name):
 
 
 def cost(log):
-    """Transient CPU seconds and accepted time points from the `rusage all` print of one run."""
+    """Transient analysis seconds and accepted time points from the `rusage all` print of one run.
+
+    ngspice measures elapsed time here, which is the CPU time only while the run has a core to itself."""
     found = {}
     for name, pattern in (("seconds", r"Transient analysis time\s*=\s*(\S+)"),
                           ("points", r"Accepted timepoints\s*=\s*(\S+)")):

@@ -22,36 +22,39 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 Every figure below is on the schematic, because no block is drawn yet. Figures marked (CI) come from the
 run of `.ci/run` on a clean clone of commit 5765c9f on 2026-12-20 (8 cores, signoff 1.6c), read from the
-logs of each corner; that run was stopped before it ended, so rows without (CI) give the scratch runs of
+logs of each corner; that run was stopped before it ended (see below), so rows without (CI) give the scratch runs of
 the stage gain decks made on 2026-12-20 (stage 1 with the final cells at tt, the other figures with cells
 that differ only in the amplifier reset's switch order and in the decap resistor) or the first
 converter's CI run of 2026-12-20, as marked.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | no value: two of four chunks stop at 2.15 us (CI) | | | pending |
+| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | no value: the four chunks stop at 2.15 to 2.9 us (CI) | | | pending |
 | analog_power | at most 1.2 mW | no value: the deck stops (CI) | | | pending |
-| convert: codes against the model | at most 1.0 LSB rms | no model | no model, a chunk stops at 2.05 us (CI) | no model | pending |
+| convert: codes against the model | at most 1.0 LSB rms | no model | no model, chunks stop at 2.05 to 2.9 us (CI) | no model, a chunk stops at 2.9 us (CI) | pending |
 | settling, slowest configuration | at most 0.1 % | 0.0168 % (CI) | 0.466 % (CI) | 0.0116 % (CI) | pending (slow misses; the row also needs the extracted layout) |
 | gain_solve, stage 1 / stage 3 (scratch) | at most 0.3 % | -0.017 % / -0.099 % | -0.024 % (stage 3) | -0.112 % / -0.218 % | met in the scratch runs |
 | gain_solve_mismatch | at most 0.3 % | not run | | | pending |
 | memory (project row), worst configuration (scratch) | at most 0.05 % | 0.0031 % | 0.0114 % (stage 3) | 0.0009 % (stage 3) | met in the scratch runs |
 | toggle (project row), toggled S against static (scratch) | at most 0.05 % | 0.0077 % (stage 1), 0.038 % (stage 3) | 0.017 % (stage 3) | 0.089 % (stage 3) | pending (fast misses) |
-| supply_ripple, input-referred (first converter, CI) | at most 0.78 mV | 0.114 mV | 0.184 mV | 0.120 mV | not rerun on the final cells |
+| supply_ripple, input-referred | at most 0.78 mV | 0.105 mV (CI) | 0.140 mV (CI) | not read (0.120 mV on the first converter) | met where read; the row also needs the extracted layout |
 | comparator_offset_high and _low, 3 sigma about the mean (first converter, CI) | within 60 mV | 29.8 and 30.3 mV | | | comparator unchanged |
 | stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 69.3 and 102.2 deg (signoff sim with the first reset) | | | slow and fast not rerun on the final cells |
 | bias_startup (first converter) | at most 5 us | 0.96 us | 0.40 us | 1.27 us | bias core unchanged |
 | sndr, logic and flow rows | | | | | pending (not built) |
 
-The converter deck stops with "timestep too small" at a rising edge of the bench clock (2.05 to 2.15 us
+The converter deck stops with "timestep too small" at a rising edge of the bench clock (2.05 to 2.9 us
 in the CI run), so convert_typical and analog_power have no figure; the experiments are in the design
 failures notes, "Time step collapse at the clock edges". The stage benches, which take their phases from
 bench sources, finish at every corner. Over the periods that it runs, the converter costs 60 to 72
-CPU-seconds a clock period at tt (scratch runs of 2026-12-20), against the 30 CPU-seconds a period at
+seconds of analysis a clock period at tt on a core of its own (scratch runs of 2026-12-20), against the 30 CPU-seconds a period at
 slow that the simulation budget asks; slow is not measured because the deck stops at its second edge
-there. The CI run was stopped after 90 minutes on 8 cores, still running the gain benches, the supply
-bench and the offset samples, so the CI time is over the 45 minutes asked; each command bench's
-ngspice runs share the cores with the other benches', about 30 at once.
+there. The clean-clone CI run was stopped after 84 minutes on 8 cores.
+By then every converter chunk at tt had stopped (2.15 to 2.9 us), three at slow (2.05 to 2.9 us) and one
+at fast (2.9 us), the gain benches at tt and slow had been ended by their 60-minute time-out (now 115
+minutes), and the gain and supply benches at fast were still running. So the CI time is over the 45
+minutes asked, and a whole run has not been seen since these changes. Each command bench's ngspice runs
+share the cores with the other benches', about 30 at once.
 
 Rows marked pending are listed with their reasons in `signoff/pending`.
 
