@@ -35,6 +35,7 @@ def main():
     print(f"error_pct = {figures.worst_magnitude(found['error_pct'] for found in stages.values()):.5f}")
     print(f"memory_pct = {100 * figures.worst_magnitude(value for found in stages.values() for value in found['memory'].values()):.5f}")
     print(f"toggle_pct = {max(found['toggle_pct'] for found in stages.values()):.5f}")
+    print(f"CPU seconds of this bench's simulations: {spice.bench_cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -41,6 +41,7 @@ def main():
     print(f"stage gain {gain:.5f}; input-referred shift {1e3 * positive:.4f} mV at positive residues, "
           f"{1e3 * negative:.4f} mV at negative")
     print(f"residue_shift_mv = {1e3 * figures.ripple_shift(gain, quiet, rippled, FIRST):.5f}")
+    print(f"CPU seconds of this bench's simulations: {spice.bench_cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@ def main():
               f"error {errors[index]:.5f} %")
     print("per configuration: " + ", ".join(f"{name} {worst[name]:.5f} %" for name in solve.CONFIGS))
     print(f"error_pct = {max(worst.values()):.5f}")
+    print(f"CPU seconds of this bench's simulations: {spice.bench_cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -167,16 +167,18 @@ was rerun with the summing nodes, plates and outputs saved, and its netlists wer
    * - L4
      - The converter deck stopped with "timestep too small" at the supply node at a clock edge.
      - blocks convert_typical
-     - Not fixed. No failing block was found: the clock generator alone behind the bench's vddd
-       supply stops the same way, with KLU and the node shunt, and in the failed steps every resistor
-       of the converter sees voltages beyond 9.9e9 V, a linear solve gone wrong. A pivot threshold of
-       0.5 moved the stop and tripled the cost. The experiments are in Design failures, "Time step
-       collapse at the clock edges"; the reduced deck is tests/cases/clock_supply_stop.sp.
-     - convert at tt, slow and fast in CI; convert_typical and analog_power stay in ``signoff/pending``
+     - The deck limits its step to 0.1 ns. The stop was one Newton iterate at a clock edge that
+       overflowed to NaN, after which every retry started from it; with 5 to 15 ps steps the iterates
+       at each rising edge still overshoot to -4 V in clkgen and -15 V in the comparators and recover.
+       A 16-sample chunk ran to its end at tt, slow and fast with the limit. The circuit is unchanged.
+       Design failures, "Time step collapse at the clock edges".
+     - convert at tt (whole record) and at slow and fast (one chunk) in CI
    * - L5
      - The converter cost about 55 CPU-seconds a clock period at tt, so three corners did not fit CI.
      - blocks every-corner rows
-     - KLU in every transient deck. The 30 CPU-seconds a period at slow is not met, and CI took 94
-       minutes and 720 CPU-minutes on 8 cores (clean-clone run of commit ddea9ec) against 45.
-     - convert prints ``analysis_s_per_period`` (elapsed, so CPU time only on a core of its own) at every corner once it finishes; Design failures,
-       "Simulation cost of the whole converter"
+     - KLU in every transient deck, reltol 1e-3 in the converter deck alone. Not met: with the step
+       limit a 16-sample chunk takes about 2,400 CPU-seconds at each corner, about 110 a period at slow
+       with the 2 us start counted, against 30; CI converts the whole record at tt only.
+     - convert prints ``cpu_s_per_period`` (CPU time of its chunks, from the operating system) and
+       each Python bench prints its simulations' CPU seconds; Design failures, "Simulation cost of the
+       whole converter"

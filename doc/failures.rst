@@ -65,59 +65,51 @@ taps now carry 14 to 38 pF.
 
 Time step collapse at the clock edges
 -------------------------------------
-With the clock generator in the deck, the converter deck stopped with "timestep too small" at the first
-point of a rising edge of the bench clock (2.05 to 2.9 us), naming supa1. The review took supa1, which
-carries the whole vdda current, to point at a block on vdda. The scratch runs of 2026-12-20 (second
-session) found no failing block; the stop is in the linear solve:
+With the clock generator in the deck, the converter deck stopped with "timestep too small" at an early
+rising edge of the bench clock (2.05 to 2.95 us in the CI run of commit ddea9ec), naming supa1 or supd1.
 
-- At the last accepted point the deck was quiet. The solver had taken 2 ns steps for the 20 ns before,
-  the supplies sat within 1 mV of their values, and no node was outside the rails except the
-  bootstrapped gates. The stop came at the first step that the solver shortened after the quiet
-  stretch. A bench clock with no breakpoints (a tanh of a sine) stopped the slow deck at its first
-  rising edge (1.9997 us), so the pulse's breakpoints are not the trigger.
-- The stop stayed when blocks were taken out: with stage 1 alone, with the plain stages alone, and with
-  the clock generator alone behind the bench supplies, with no stage, bias or ladder. That last deck
-  stopped at 2.07 us naming supd1, the vddd side, and nothing at all hangs on vdda in it. Without the
-  clock generator, or without the vddd inductor, it ran through.
-- In the failed iterations the kit's rppd model warned of voltages above its 9.9e9 V limit in every
-  resistor of the converter. The Newton iterations diverged at every step size down to 2.5e-21 s,
-  which a device leaving its range does not explain, and a linear solve that lost its accuracy does.
-- On the clock generator alone these ran through: a 4 pF capacitor straight on vddd, a 100 ps step
-  limit, the pulse clock, ngspice's default Sparse solver without the node shunt, a relative pivot
-  threshold (pivrel) of 0.1, and 1 mohm in series inside the inductors. These did not: trap, reltol 1e-3,
-  10 ohm or 0.1 nH at the supply, and 1 fF from every node to ground.
-- On the whole converter at slow with the clock without breakpoints, only pivrel 0.5 ran through the
-  first edge. pivrel 0.1, the inductor series resistance, 1 fF from every node, gmin 1e-9, a 1e8 ohm
-  shunt, a 0.5 ns step limit, itl4 = 100 and 2 pF of direct decoupling in each stage's decap stopped
-  there as before. The Sparse solver without the shunt ran through the first edge of that deck, but
-  stopped at 2.05 us with the pulse clock at slow, after 1,690 s of which 1,178 s were factoring.
+Cause, found in the scratch runs of 2026-12-20 (third session):
 
-pivrel 0.5 was then tried on the whole converter with the pulse clock, one 16-sample chunk (22 clock
-periods) at each corner. At reltol 1e-3 the fast chunk ran to its end (4,134 s, 9,023 accepted points,
-12 Newton iterations a point) and its codes lay within two codes of an ideal quantizer of the same
-samples (0.79 LSB rms with 1.95 as the gain of stages 1 to 3), but the tt chunk stopped at 2.5 us
-after 40 iterations a point, and the slow one stopped in the supply ramp (6.2 ns). At reltol 1e-4 the
-chunks at tt, slow and fast ran past the times where the deck had stopped before, but after 85
-CPU-minutes each (about three times the cost without pivrel) they had not ended and were stopped; batch
-ngspice wrote nothing of how far they had come. pivrel 0.5 is therefore not used: it moves the stop,
-and it multiplies the Newton iterations. The decks are as before (KLU, the 10 Gohm node shunt, the
-default pivrel), and the stop is not fixed.
+- With ngspice's debug messages on (``set ngdebug``), the failing runs (the tt converter chunk, which
+  stopped at 2.45 us, and the reduced deck) printed "non-convergence, node supa1 is nan" (supd1 in the
+  reduced deck): the solution held NaN from the first failed attempt on. ngspice's transient loop
+  starts the retry of a rejected step from the last Newton iterate, and the kit's OSDI models are
+  evaluated at that iterate, so one iterate that overflowed spoils every retry down to the minimum step.
+  This is why the iterations "diverged at every step size down to 2.5e-21 s" and every rppd reported
+  voltages beyond 9.9e9 V; the time step collapse follows one bad iterate, not a bad step.
+- A diagnostic voltage probe (a Verilog-A device reporting any node outside -0.8 to 2.8 V at each model
+  evaluation, put on all 1,393 nodes of a tt chunk; scratch, not kept) showed that at each rising clock
+  edge (2.05, 2.10 and 2.15 us) one Newton iterate put clkgen's clkb, n2 and the inner node of its NOR
+  to -1 to -4 V and the comparator nodes of stages 4 and 6 to -15 V, at steps of 5 to 15 ps, and the
+  iteration then recovered. The stop is such an excursion that reached an overflow. Which edge does so
+  changes with any change to the deck (solver, node shunt, first step, a 1 fF or 4 pF capacitor,
+  corner), which is why every earlier try below only moved the stop.
+- In the reduced deck (tests/cases/clock_supply_stop.sp, ``make clock-stop``) the failing step was a
+  2 ns step that spanned a whole edge of its breakpoint-free clock; with a step limit of 1, 0.5, 0.2 or
+  0.1 ns, with the supply at its full value from the start, or with backward Euler it ran to its end.
 
-What the reduced deck shows, and what stays open: with the clock generator alone, the stop needs KLU,
-the node shunt and the vddd inductor together. Without the shunt, with the default Sparse solver, or
-with 1 mohm in place of the inductor it ran to its end, and so it did with a 1 us supply ramp in place
-of 10 ns; a 1e12 or 1e8 ohm shunt, itl4 = 100, pivtol 1e-20, vntol 1e-5 or 100 ohm across the inductor
-only moved the stop (scratch runs of 2026-12-20). The 1 us ramp did not carry over to the whole
-converter: its slow chunk stopped in the ramp at 0.72 us and its fast chunk at 2.5 us. On the whole
-converter at slow the stop stayed with KLU without the shunt and with Sparse with the shunt, and Sparse
-without the shunt stopped at 2.05 us with the pulse clock, so the reduced deck does not yet give the
-cure for the whole deck. The reduced deck is kept as tests/cases/clock_supply_stop.sp (``make
-clock-stop``, outside CI) for the next step: to read the solver's pivots and the iterates at the
-failing step. Earlier tries, before the search was narrowed to the solver, were a bootstrap clamp, a 39
-ohm decap (which made the stage decks stop in the supply ramp at slow), gmin, abstol, trap, a 10 pF
-bench-side capacitor and halved clock buffers; they are gone or made no change. The node shunt stays in
-every transient deck: it is not the only condition of the stop, and the stage decks have run at every
-corner with it.
+Fix: the converter deck limits its step to 0.1 ns (radix/converter.py). With it one 16-sample chunk
+(a 2 us start and 22 clock periods) ran to its end at tt, slow and fast at reltol 1e-3, 2,402 to 2,421
+CPU-seconds each (scratch runs of 2026-12-20). A 0.5 ns limit ran 12 periods at tt, but in the second session it
+stopped the slow deck (clock without breakpoints) at its first edge, so it is not used. The circuit is unchanged: the overshoot
+of the Newton iterates at the edges stays (the PSP model has no voltage limiting in ngspice's OSDI
+path), and the step limit keeps each iterate close enough that none overflows in the runs made. The
+node shunt is still set: without it the tt deck (KLU, 2 ns steps) stopped at 2.05 us with singular
+matrix warnings at an rppd's internal node; it was not tried with the 0.1 ns limit, and whether the
+shunt moves a gain figure was not measured this session.
+
+Earlier tries, kept for the record (second session of 2026-12-20): on the clock generator alone a 4 pF
+capacitor straight on vddd, a 100 ps step limit, the pulse clock, Sparse without the node shunt, pivrel
+0.1, 1 mohm inside the inductors and a 1 us supply ramp ran through, and trap, reltol 1e-3, 10 ohm or
+0.1 nH at the supply and 1 fF from every node did not. On the whole converter pivrel 0.1 and 0.5, the
+inductor series resistance, 1 fF from every node, gmin 1e-9, a 1e8 ohm shunt, a 0.5 ns step limit with
+the breakpoint-free clock, itl4 = 100, 2 pF of direct decoupling a stage, Sparse with and without the
+shunt and a 1 us supply ramp stopped, at the same or a later edge. pivrel 0.5 let a fast chunk finish at
+reltol 1e-3 but stopped tt and slow and multiplied the Newton iterations (12 to 40 a point). Before the
+search turned to the solver: a bootstrap clamp, a 39 ohm decap (which made the stage decks stop in the
+supply ramp at slow), gmin, abstol, trap, a 10 pF bench-side capacitor and halved clock buffers made no
+change. In the third session a supply at its full value from the start made the operating point fail at
+tt and slow (gmin and source stepping) and stopped the fast deck at 2.15 us.
 
 Simulation cost of the whole converter
 --------------------------------------
@@ -142,6 +134,17 @@ the eight cores) took 543 s: 4,648 accepted and 1,697 rejected points, 3.3 Newto
 88 % of the time in loading the devices and 4 % in factoring. Past the ramp that is about 730 accepted
 points and 90 s a clock period with the cores shared. The same deck with pivrel 0.5 had not reached
 2.25 us after 14 minutes.
+
+With the 0.1 ns step limit (third session, each run on a core of its own, CPU time from the shell's
+``time``): a 16-sample chunk at reltol 1e-3 took 2,421 CPU-seconds at tt, 2,414 at slow and 2,402 at
+fast, with about 33,000 accepted points, of which about 20,000 fall in the 2 us start, where the limit
+and not the circuit sets the step. Counted with the start, that is about 110 CPU-seconds a period at
+slow against the 30 asked. At 2 ns steps the slow deck (before the fix, to 2.6 us) took 624 points a
+period and, fitted over two runs, about 0.04 CPU-seconds a point in the start and 0.155 past it, so
+the limit costs about 800 CPU-seconds a chunk in the start and about a third more points a period.
+The levers not yet taken are a shorter start, fewer devices (stage_logic and the bootstrapped switches
+are half of them) and a circuit that needs no step limit. CI therefore converts the whole record at tt
+only and one 16-sample chunk at slow and fast (signoff/pending, converter_cost and ci_time).
 
 Gain solve misses the direct gain by 1.3 to 1.7 %
 -------------------------------------------------

@@ -10,13 +10,18 @@ WARMUP = 2
 LATENCY = 4
 AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
 DECISIONS = [f"d{stage}{side}" for stage in range(1, 7) for side in "hl"] + ["fh", "fm", "fl"]
+# Steps of 2 ns let a Newton iterate at a clock edge overflow and stop the deck; 0.1 ns keeps every
+# step short beside the edges (Design failures, "Time step collapse at the clock edges")
+STEP_LIMIT = 0.1e-9
+# reltol of this deck alone; a chunk at the kit-wide 1e-4 gave the same decisions (same note)
+RELTOL = 1e-3
 
 
 def input_frequency():
     return CYCLES / (RECORD * stagebench.PERIOD)
 
 
-def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS):
+def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS, reltol=RELTOL):
     """Whole converter in configuration A converting samples chunk*record on of a coherent sine."""
     frequency = input_frequency()
     # the sine is advanced so that sample n of every chunk sees what it would in one long run
@@ -37,7 +42,8 @@ vconfig config 0 {vddd}
 rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
-{stagebench.transient(stop, 2e-9, "convert.txt", f"v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e) {saved}",
+.option reltol={reltol:g}
+{stagebench.transient(stop, STEP_LIMIT, "convert.txt", f"v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e) {saved}",
                       measures)}"""
 
 

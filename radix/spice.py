@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -7,6 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # plain lines ngspice prints on a healthy run that contain the word error
 BENIGN = re.compile(r"reltol|abstol|vntol|chgtol|gmin|trtol")
+# the line that run() adds to each log with the run's CPU seconds (user and system)
+CPU_LABEL = "ngspice CPU seconds"
 
 
 def environment():
@@ -29,13 +32,21 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    out, err = folder / f"{name}.out", folder / f"{name}.err"
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stdout, stderr=stderr)
+        # wait4 gives this run's own CPU time, which ngspice's rusage print does not (it prints elapsed)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = out.read_text() + err.read_text()
+    log += f"\n{CPU_LABEL} = {usage.ru_utime + usage.ru_stime:.3f}\n"
     (folder / f"{name}.log").write_text(log)
+    out.unlink()
+    err.unlink()
     errors = [line for line in log.splitlines()
               if re.search(r"\berror\b", line, re.IGNORECASE) and not BENIGN.search(line)]
-    if result.returncode != 0 or errors or "run simulation(s) aborted" in log:
-        detail = "; ".join(errors[:3]) or f"exit {result.returncode}"
+    if process.returncode != 0 or errors or "run simulation(s) aborted" in log:
+        detail = "; ".join(errors[:3]) or f"exit {process.returncode}"
         raise RuntimeError(f"ngspice failed on {name}: {detail}")
     return log
 
@@ -52,3 +63,17 @@ def cost(log):
             raise ValueError(f"{name}: {len(hits)} values in the rusage print")
         found[name] = float(hits[0])
     return found["seconds"], int(found["points"])
+
+
+def cpu_seconds(log):
+    """CPU seconds of one run, from the line that run() adds to its log."""
+    hits = re.findall(rf"^{CPU_LABEL} = (\S+)$", log, re.MULTILINE)
+    if len(hits) != 1:
+        raise ValueError(f"CPU seconds: {len(hits)} values in the log")
+    return float(hits[0])
+
+
+def bench_cpu_seconds():
+    """CPU seconds of every simulation this process has run and waited for (its children)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

@@ -27,9 +27,9 @@ of each corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | no value: the chunks stop at 2.05 to 2.95 us (CI) | | | pending |
-| analog_power | at most 1.2 mW | no value: the deck stops (CI) | | | pending |
-| convert: codes against the model | at most 1.0 LSB rms | no model; the deck stops (CI) | as tt (CI) | as tt (CI) | pending |
+| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | not yet from CI with the step limit; scratch chunk of 16 samples: 0.75 LSB rms with 1.95 as the gain of stages 1 to 3 | 0.97 (scratch, 16 samples) | 0.79 (scratch, 16 samples) | judged at tt |
+| analog_power | at most 1.2 mW | not yet from CI; scratch chunk: 1.05 mW | | | judged at tt |
+| convert: codes against the model | at most 1.0 LSB rms | no model | | | pending |
 | settling, slowest configuration | at most 0.1 % | 0.0168 % (CI) | 0.466 % (CI) | 0.0116 % (CI) | pending (slow misses; the row also needs the extracted layout) |
 | gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.104 % (CI) | 0.098 % (CI) | 0.206 % (CI) | met |
 | gain_solve_mismatch | at most 0.3 % | not run | | | pending |
@@ -43,23 +43,21 @@ of each corner.
 | noise_estimate (stretch, no limit) | | 277 uV rms (CI) | 239 uV rms (CI) | 316 uV rms (CI) | estimate |
 | sndr, logic and flow rows | | | | | pending (not built) |
 
-CI time: 94 minutes on 8 cores against the 45 asked, with 720 CPU-minutes. The benches print no CPU
-time of their own, so a time for each bench is not recorded; the convert bench's four chunks a corner
-each report their ngspice analysis time, which is elapsed time and read 795 minutes summed over the
-twelve chunks in this run, because up to 31 ngspice runs shared the 8 cores.
+CI time: 94 minutes on 8 cores against the 45 asked, with 720 CPU-minutes, in the run of ddea9ec, whose
+converter chunks all stopped early. Each Python bench now prints the CPU seconds of its simulations
+(from the operating system, not ngspice's elapsed time), and convert prints ``cpu_s_per_period``.
 
-The converter deck stops with "timestep too small" at a rising edge of the bench clock (2.05 to 2.9 us
-in the CI run), so convert_typical and analog_power have no figure. No failing block was found: the
-clock generator alone behind the bench's vddd supply stops the same way (`make clock-stop` runs that
-reduced deck, outside CI), and the stop needs KLU, the node shunt and the supply inductor together
-there. The experiments are in the design failures notes, "Time step collapse at the clock edges". The
-stage benches, which take their phases from bench sources, finish at every corner. One 16-sample chunk
-of the converter ran to its end at fast with a pivot threshold of 0.5 and reltol 1e-3, its codes within
-two codes of an ideal quantizer (scratch run of 2026-12-20), but that setting stopped the tt chunk and
-tripled the cost, so it is not used. Over the periods that it runs, the converter costs 60 to 72
-seconds of analysis a clock period at tt on a core of its own (scratch runs of 2026-12-20), against the
-30 CPU-seconds a period at slow that the simulation budget asks; slow is not measured because the deck
-stops at its second edge there.
+The converter deck used to stop with "timestep too small" at an early clock edge. The cause was one
+Newton iterate at a clock edge that overflowed to NaN: ngspice retries a rejected step from the last
+iterate, so every retry failed down to the minimum step. The deck now limits its step to 0.1 ns, and a
+16-sample chunk ran to its end at tt, slow and fast (scratch runs of 2026-12-20, about 2,400 CPU-seconds
+each at reltol 1e-3). The circuit is unchanged; the iterates still overshoot at the edges and recover.
+The experiments are in the design failures notes, "Time step collapse at the clock edges"; `make
+clock-stop` runs the reduced deck of the clock generator alone, which still stops with 2 ns steps.
+Because a chunk costs about 40 CPU-minutes, CI converts the whole 64-sample record at tt, where
+convert_typical and analog_power are judged, and one 16-sample chunk at slow and fast, where
+ideal_rms_lsb is printed over those 16 samples only. The 30 CPU-seconds a period asked at slow is not
+met (about 110 with the start counted).
 
 Rows marked pending are listed with their reasons in `signoff/pending`.
 
