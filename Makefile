@@ -29,7 +29,7 @@ sweep-gainsolve:
 	RADIX_SWEEP=1 signoff sim signoff/adc.toml gainsolve --corner tt --samples 10 --out build/sweep-gainsolve
 
 # reduced deck of the converter's time-step stop, outside CI (Design failures, "Time step collapse at
-# the clock edges"); it prints "timestep too small" while the stop is there
+# the clock edges"); with the 2 ns step limit it keeps, it prints "timestep too small"
 PDK_ROOT ?= /opt/pdk
 clock-stop:
 	rm -rf build/clock-stop && mkdir -p build/clock-stop

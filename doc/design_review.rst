@@ -170,7 +170,8 @@ was rerun with the summing nodes, plates and outputs saved, and its netlists wer
      - The deck limits its step to 0.1 ns. The stop was one Newton iterate at a clock edge that
        overflowed to NaN, after which every retry started from it; with 5 to 15 ps steps the iterates
        at each rising edge still overshoot to -4 V in clkgen and -15 V in the comparators and recover.
-       A 16-sample chunk ran to its end at tt, slow and fast with the limit. The circuit is unchanged.
+       A 16-sample chunk ran to its end at tt, slow and fast with the limit; the circuit is unchanged
+       and the cure is not proven.
        Design failures, "Time step collapse at the clock edges".
      - convert at tt (whole record) and at slow and fast (one chunk) in CI
    * - L5

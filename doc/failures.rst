@@ -88,15 +88,20 @@ Cause, found in the scratch runs of 2026-12-20 (third session):
   2 ns step that spanned a whole edge of its breakpoint-free clock; with a step limit of 1, 0.5, 0.2 or
   0.1 ns, with the supply at its full value from the start, or with backward Euler it ran to its end.
 
-Fix: the converter deck limits its step to 0.1 ns (radix/converter.py). With it one 16-sample chunk
-(a 2 us start and 22 clock periods) ran to its end at tt, slow and fast at reltol 1e-3, 2,402 to 2,421
-CPU-seconds each (scratch runs of 2026-12-20). A 0.5 ns limit ran 12 periods at tt, but in the second session it
-stopped the slow deck (clock without breakpoints) at its first edge, so it is not used. The circuit is unchanged: the overshoot
-of the Newton iterates at the edges stays (the PSP model has no voltage limiting in ngspice's OSDI
-path), and the step limit keeps each iterate close enough that none overflows in the runs made. The
-node shunt is still set: without it the tt deck (KLU, 2 ns steps) stopped at 2.05 us with singular
-matrix warnings at an rppd's internal node; it was not tried with the 0.1 ns limit, and whether the
-shunt moves a gain figure was not measured this session.
+Fix: the converter deck limits its step to 0.1 ns (radix/converter.py). With it one 16-sample chunk (a 2
+us start and 22 clock periods) ran to its end at tt, slow and fast at reltol 1e-3, 2,402 to 2,421
+CPU-seconds each (scratch runs of 2026-12-20). The deck runs at reltol 1e-3 alone among the decks: the
+same chunks at the kit-wide 1e-4 (3,698 CPU-seconds at tt, 3,681 at slow, 3,784 at fast) gave the same
+decision bits in every stage for all 16 samples, input samples within 12 uV and the vdda current within
+2e-5 of the 1e-3 runs. A 0.5 ns limit ran 12 periods at tt, but in the second session it stopped the slow
+deck (clock without breakpoints) at its first edge, so it is not used. The circuit is unchanged, and the
+cure is not proven: the probed excursions came at steps of 5 to 15 ps, which the limit does not change;
+it changes the steps between the edges (2 ns before) and so the state and step history with which each
+edge begins. The overshoot of the iterates at the edges stays (the PSP model has no voltage limiting in
+ngspice's OSDI path); with the limit no run made has overflowed. The node shunt is still set: without it
+the tt deck (KLU, 2 ns steps) stopped at 2.05 us with singular matrix warnings at an rppd's internal
+node; it was not tried with the 0.1 ns limit, and whether the shunt moves a gain figure was not measured
+this session.
 
 Earlier tries, kept for the record (second session of 2026-12-20): on the clock generator alone a 4 pF
 capacitor straight on vddd, a 100 ps step limit, the pulse clock, Sparse without the node shunt, pivrel

@@ -2,7 +2,9 @@
 * edges"): the clock generator alone behind the bench's vddd supply (1 ohm and 1 nH), slow corner, with
 * a clock that has no breakpoints. With ngspice 45 and KLU it stopped with "timestep too small ...
 * trouble with node supd1" at 2.07 us in the runs of 2026-12-20. Run with `make clock-stop`, which links
-* the kit's files beside it; it is not part of CI. A clean run to 2.9 us means the stop is gone.
+* the kit's files beside it; it is not part of CI. It keeps the 2 ns step limit that the converter deck
+* had: the 2 ns step from 2.073 us spans a whole edge of the clock, its Newton iterates reach NaN, and every
+* retry starts from that iterate. With the 0.1 ns limit of the converter deck it runs to 2.9 us.
 .lib models/cornerMOSlv.lib mos_ss
 .include sg13g2_stdcell.spice
 .include clkgen.spice

@@ -51,13 +51,15 @@ The converter deck used to stop with "timestep too small" at an early clock edge
 Newton iterate at a clock edge that overflowed to NaN: ngspice retries a rejected step from the last
 iterate, so every retry failed down to the minimum step. The deck now limits its step to 0.1 ns, and a
 16-sample chunk ran to its end at tt, slow and fast (scratch runs of 2026-12-20, about 2,400 CPU-seconds
-each at reltol 1e-3). The circuit is unchanged; the iterates still overshoot at the edges and recover.
+each at reltol 1e-3; the same chunks at 1e-4 gave the same decisions in every stage). The circuit is
+unchanged and the cure is not proven: the iterates still overshoot at the edges and recover.
 The experiments are in the design failures notes, "Time step collapse at the clock edges"; `make
 clock-stop` runs the reduced deck of the clock generator alone, which still stops with 2 ns steps.
 Because a chunk costs about 40 CPU-minutes, CI converts the whole 64-sample record at tt, where
 convert_typical and analog_power are judged, and one 16-sample chunk at slow and fast, where
 ideal_rms_lsb is printed over those 16 samples only. The 30 CPU-seconds a period asked at slow is not
-met (about 110 with the start counted).
+met (about 110 with the start counted). `make sweep-convert` converts the whole record at slow and fast,
+outside CI.
 
 Rows marked pending are listed with their reasons in `signoff/pending`.
 
