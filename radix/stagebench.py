@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from radix import solve, spice, waves
@@ -237,12 +239,14 @@ vunit unit 0 dc 0 ac 1
 
 
 def parse_prints(log, names):
+    """Values printed as "name = value" by print or echo, or as ngspice's measure line
+    "name      =  value from= ... to= ..." (padded, with the window after the value)."""
     values = {}
     for name in names:
-        hits = [line for line in log.splitlines() if line.strip().startswith(name + " =")]
+        hits = re.findall(rf"(?m)^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S+)", log)
         if len(hits) != 1:
             raise ValueError(f"{name}: {len(hits)} values printed")
-        values[name] = float(hits[0].split("=")[1])
+        values[name] = float(hits[0])
     return values
 
 

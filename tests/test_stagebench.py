@@ -124,3 +124,18 @@ def test_delta_deck_sets_every_configuration():
         stagebench.parse_prints("unitsa = 8.5\nunitsa = 8.6\n", ["unitsa"])
     with pytest.raises(ValueError):
         stagebench.parse_prints("", ["unitsa"])
+
+
+def test_parse_prints_reads_a_measure_line_as_ngspice_pads_it():
+    # the converter deck's measure, as the CI run of d4e8729 logged it
+    line = "supply_current      =  -8.772634e-04 from=  2.100000e-06 to=  3.100000e-06\n"
+    assert stagebench.parse_prints("Note: x\n" + line, ["supply_current"]) == {"supply_current": -8.772634e-04}
+    # a name that only starts the same does not count
+    assert stagebench.parse_prints("supply_current_b = 1\n" + line, ["supply_current"])["supply_current"] < 0
+
+
+@pytest.mark.parametrize("log", ["supply_current = \n", "supply_current = fast\n", "supply_current\n",
+                                 "supply_current = 1\nsupply_current      =  2 from= 0 to= 1\n"])
+def test_parse_prints_fails_on_an_empty_garbled_or_doubled_print(log):
+    with pytest.raises(ValueError):
+        stagebench.parse_prints(log, ["supply_current"])
