@@ -151,6 +151,16 @@ The levers not yet taken are a shorter start, fewer devices (stage_logic and the
 are half of them) and a circuit that needs no step limit. CI therefore converts the whole record at tt
 only and one 16-sample chunk at slow and fast (signoff/pending, converter_cost and ci_time).
 
+Converter bench read no supply current
+--------------------------------------
+In the clean-clone CI run of d4e8729 (2026-12-21) every converter chunk ran to its end at all three
+corners, and then the convert bench stopped with "supply_current: 0 values printed": its parser looked
+for "name =" with one space, while ngspice pads a measure's name ("supply_current      =  -8.77e-04
+from= ... to= ..."). The parser had never met that line, because the deck had always stopped before
+the measure. parse_prints now takes any spacing and the first value after "=", with tests of the padded
+line from that run, a longer name that starts the same, and empty, garbled and doubled prints. That
+run's own outputs, read with the fixed code, give 0.800 LSB rms over the 64 samples at tt and 1.053 mW.
+
 Gain solve misses the direct gain by 1.3 to 1.7 %
 -------------------------------------------------
 At typical, stages 1 to 3 read G_C and G_D only 0.054 % apart, where C3's 1.07 Cu on the summing node

@@ -21,14 +21,17 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 ## Results
 
 Every figure below is on the schematic, because no block is drawn yet. Figures marked (CI) come from the
-run of `.ci/run` on a clean clone of commit ddea9ec on 2026-12-20 (8 cores, empty HOME), which ended
-SIGNOFF OPEN after 94 minutes of wall time and 720 CPU-minutes (the shell's `time`), read from the logs
-of each corner.
+run of `.ci/run` on a clean clone of commit d4e8729 on 2026-12-21 (8 cores, empty HOME): 99 minutes of wall
+time and 744 CPU-minutes (the shell's `time`). That run ended SIGNOFF FAIL: every converter chunk ran to its
+end, but the convert bench then stopped on a parsing bug (it did not read ngspice's padded measure line of
+the vdda current), so convert_typical and analog_power got no value. Commit a454a1b fixes the parser; the
+figures marked (CI, post) are that run's own converter outputs read with the fixed code (scratch script,
+2026-12-21), not a signoff verdict. A whole CI run of a454a1b was not made.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | not yet from CI with the step limit; scratch chunk of 16 samples: 0.75 LSB rms with 1.95 as the gain of stages 1 to 3 | 0.97 (scratch, 16 samples) | 0.79 (scratch, 16 samples) | judged at tt |
-| analog_power | at most 1.2 mW | not yet from CI; scratch chunk: 1.05 mW | | | judged at tt |
+| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | 0.800 LSB rms over 64 samples (CI, post); SNDR 44.1 dB | 0.968 over 16 samples (CI, post; printed only) | 0.612 over 16 samples (CI, post; printed only) | met at tt by the figure, not yet by a verdict |
+| analog_power | at most 1.2 mW | 1.053 mW (CI, post) | 0.585 mW (CI, post) | 1.708 mW (CI, post) | met at tt by the figure, not yet by a verdict |
 | convert: codes against the model | at most 1.0 LSB rms | no model | | | pending |
 | settling, slowest configuration | at most 0.1 % | 0.0168 % (CI) | 0.466 % (CI) | 0.0116 % (CI) | pending (slow misses; the row also needs the extracted layout) |
 | gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.104 % (CI) | 0.098 % (CI) | 0.206 % (CI) | met |
@@ -43,9 +46,13 @@ of each corner.
 | noise_estimate (stretch, no limit) | | 277 uV rms (CI) | 239 uV rms (CI) | 316 uV rms (CI) | estimate |
 | sndr, logic and flow rows | | | | | pending (not built) |
 
-CI time: 94 minutes on 8 cores against the 45 asked, with 720 CPU-minutes, in the run of ddea9ec, whose
-converter chunks all stopped early. Each Python bench now prints the CPU seconds of its simulations
-(from the operating system, not ngspice's elapsed time), and convert prints ``cpu_s_per_period``.
+CI time: 99 minutes on 8 cores against the 45 asked, with 744 CPU-minutes (run of d4e8729). CPU time of
+each bench in that run, from the operating system: convert 12,868 s at tt (the whole record: four chunks of
+2,640 to 2,698 s, the three stage benches and the delta run), 4,764 s at slow and 4,961 s at fast (one
+chunk each); gainsolve 4,382, 4,220 and 4,490 s; psrr 1,973, 1,842 and 2,083 s; settle 499, 473 and 520 s
+(tt, slow, fast). The plain decks (noise, offset, stability, startup) print no CPU time; together they are
+the remaining 26 CPU-minutes or so. The converter took 121 CPU-seconds a clock period with its 2 us start
+counted, at each corner.
 
 The converter deck used to stop with "timestep too small" at an early clock edge. The cause was one
 Newton iterate at a clock edge that overflowed to NaN: ngspice retries a rejected step from the last
