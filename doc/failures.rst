@@ -146,10 +146,14 @@ fast, with about 33,000 accepted points, of which about 20,000 fall in the 2 us 
 and not the circuit sets the step. Counted with the start, that is about 110 CPU-seconds a period at
 slow against the 30 asked. At 2 ns steps the slow deck (before the fix, to 2.6 us) took 624 points a
 period and, fitted over two runs, about 0.04 CPU-seconds a point in the start and 0.155 past it, so
-the limit costs about 800 CPU-seconds a chunk in the start and about a third more points a period.
+the limit costs about 800 CPU-seconds a chunk in the start and
+raised the points a period from 624 to 926 (both at reltol 1e-4).
 The levers not yet taken are a shorter start, fewer devices (stage_logic and the bootstrapped switches
 are half of them) and a circuit that needs no step limit. CI therefore converts the whole record at tt
 only and one 16-sample chunk at slow and fast (signoff/pending, converter_cost and ci_time).
+In the clean-clone CI run of d4e8729 (2026-12-21), with the cores shared, the chunks took 2,640 to
+2,698 CPU-seconds at tt and 2,673 and 2,685 at slow and fast, 121 CPU-seconds a period with the start
+counted, and CI took 99 minutes and 744 CPU-minutes.
 
 Converter bench read no supply current
 --------------------------------------
