@@ -26,7 +26,8 @@ time and 744 CPU-minutes (the shell's `time`). That run ended SIGNOFF FAIL: ever
 end, but the convert bench then stopped on a parsing bug (it did not read ngspice's padded measure line of
 the vdda current), so convert_typical and analog_power got no value. Commit a454a1b fixes the parser; the
 figures marked (CI, post) are that run's own converter outputs read with the fixed code (scratch script,
-2026-12-21), not a signoff verdict. A whole CI run of a454a1b was not made.
+2026-12-21), not a signoff verdict. No whole CI run was made after the fix (a454a1b and the
+documentation commits after it).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
