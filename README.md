@@ -26,13 +26,15 @@ time and 744 CPU-minutes (the shell's `time`). That run ended SIGNOFF FAIL: ever
 end, but the convert bench then stopped on a parsing bug (it did not read ngspice's padded measure line of
 the vdda current), so convert_typical and analog_power got no value. Commit a454a1b fixes the parser; the
 figures marked (CI, post) are that run's own converter outputs read with the fixed code (scratch script,
-2026-12-21), not a signoff verdict. No whole CI run was made after the fix (a454a1b and the
-documentation commits after it).
+2026-12-21). `signoff sim signoff/adc.toml convert --corner tt` on commit a454a1b (2026-12-21, 41
+minutes on the machine alone) then printed the same figures and judged convert_typical (0.8004 LSB) and
+analog_power (1.0528 mW) met on the schematic, with 110.5 CPU-seconds a period. No whole CI run was made
+after the fix (a454a1b and the documentation commits after it).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | 0.800 LSB rms over 64 samples (CI, post); SNDR 44.1 dB | 0.968 over 16 samples (CI, post; printed only) | 0.612 over 16 samples (CI, post; printed only) | met at tt by the figure, not yet by a verdict |
-| analog_power | at most 1.2 mW | 1.053 mW (CI, post) | 0.585 mW (CI, post) | 1.708 mW (CI, post) | met at tt by the figure, not yet by a verdict |
+| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | 0.800 LSB rms over 64 samples (CI, post); SNDR 44.1 dB | 0.968 over 16 samples (CI, post; printed only) | 0.612 over 16 samples (CI, post; printed only) | met at tt (signoff sim of a454a1b) |
+| analog_power | at most 1.2 mW | 1.053 mW (CI, post) | 0.585 mW (CI, post) | 1.708 mW (CI, post) | met at tt (signoff sim of a454a1b) |
 | convert: codes against the model | at most 1.0 LSB rms | no model | | | pending |
 | settling, slowest configuration | at most 0.1 % | 0.0168 % (CI) | 0.466 % (CI) | 0.0116 % (CI) | pending (slow misses; the row also needs the extracted layout) |
 | gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.104 % (CI) | 0.098 % (CI) | 0.206 % (CI) | met |
