@@ -68,7 +68,8 @@ Time step collapse at the clock edges
 With the clock generator in the deck, the converter deck stopped with "timestep too small" at an early
 rising edge of the bench clock (2.05 to 2.95 us in the CI run of commit ddea9ec), naming supa1 or supd1.
 
-Cause, found in the scratch runs of 2026-12-20 (third session):
+Cause, found in the scratch runs of 2026-12-20 (third session; every run in this note and the next is on
+the schematic, as no block is drawn):
 
 - With ngspice's debug messages on (``set ngdebug``), the failing runs (the tt converter chunk, which
   stopped at 2.45 us, and the reduced deck) printed "non-convergence, node supa1 is nan" (supd1 in the
