@@ -23,7 +23,7 @@ bench:
 
 # sweeps too long for CI; the README records the last run of each
 sweep-convert:
-	RADIX_SWEEP=1 signoff sim signoff/adc.toml convert --corner slow,fast --out build/sweep-convert
+	RADIX_SWEEP=1 signoff sim signoff/adc.toml convert --corner tt,slow,fast --out build/sweep-convert
 
 sweep-gainsolve:
 	RADIX_SWEEP=1 signoff sim signoff/adc.toml gainsolve --corner tt --samples 10 --out build/sweep-gainsolve

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from radix import converter, pipeline, spectrum, spice, stagebench, waves  # noqa: E402
+from radix import aperture, converter, pipeline, spectrum, spice, stagebench, waves  # noqa: E402
 
 
 def main():
@@ -18,11 +18,8 @@ def main():
     # stage gains solved on transistors at this corner
     delta = stagebench.deltas(folder / "delta", header, netlist, vddd)
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain", "flash", "adc"))
-    # the whole record at typical, where convert_typical and analog_power are judged; one chunk at the
-    # other corners, where the figure is printed only, because a chunk costs about 40 CPU-minutes
-    # (signoff/pending, converter_cost); `make sweep-convert` runs the whole record at slow and fast
-    whole = os.environ.get("SIGNOFF_CORNER") == "tt" or os.environ.get("RADIX_SWEEP")
-    count = converter.CHUNKS if whole else 1
+    # one chunk at every corner; `make sweep-convert` converts the whole coherent record
+    count = converter.CHUNKS if os.environ.get("RADIX_SWEEP") else 1
     print(f"converting {count * converter.RECORD // converter.CHUNKS} of the record's {converter.RECORD} samples")
     with ThreadPoolExecutor(max_workers=3 + count) as pool:
         jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}",
@@ -39,23 +36,42 @@ def main():
         print(f"stage {stage}: solved gain {found['solution'].gain:.5f}, direct {found['direct']:.5f}, "
               f"A {found['solution'].amplifier_gain:.1f}, x {found['solution'].parasitic:.3f}")
 
-    current = np.mean([stagebench.parse_prints(log, ["supply_current"])["supply_current"] for log in logs])
-    parts = [converter.decisions(waves.read_wrdata(folder / f"adc{chunk}" / "convert.txt"), vddd)
-             for chunk in range(count)]
-    vin = np.concatenate([part[0] for part in parts])
-    bits = {name: np.concatenate([part[1][name] for part in parts]) for name in parts[0][1]}
-    ideal = pipeline.ideal_code(vin)
-    calibrated = converter.codes(bits, solved)
-    nominal = converter.codes(bits, [2.0] * 6)
+    # decisions, stage 1 openings and residues of every chunk
+    segments, edge_inputs, residues, bit_parts = [], [], [], []
+    for chunk in range(count):
+        table = waves.read_wrdata(folder / f"adc{chunk}" / "convert.txt")
+        edges, bits = converter.decisions(table, vddd)
+        opens, residue = converter.stage1_record(table, vddd, edges)
+        signal = table["v(vinp)"] - table["v(vinn)"]
+        segments.append((table["time"], signal, opens))
+        edge_inputs.append(waves.value_at(table["time"], signal, edges))
+        residues.append(residue)
+        bit_parts.append(bits)
+    bits = {name: np.concatenate([part[name] for part in bit_parts]) for name in bit_parts[0]}
+    residue = np.concatenate(residues)
+    digit = pipeline.stage_digit(bits["d1h"], bits["d1l"])
 
-    print(f"ideal_rms_lsb = {pipeline.rms_difference(calibrated, ideal):.4f}")
-    print(f"nominal_rms_lsb = {pipeline.rms_difference(nominal, ideal):.4f}")
+    # inputs read where stage 1 samples them
+    delay, vin, (gain, dac, offset, left) = aperture.fit_aperture(segments, residue, digit)
+    print(f"stage 1 residue fit: gain {gain:.5f}, dac {dac:.5f} V, offset {1e3 * offset:+.3f} mV")
+    print(f"aperture_ps = {1e12 * delay:.1f}")
+    print(f"stage1_fit_mv = {1e3 * left:.4f}")
+
+    calibrated = converter.codes(bits, solved)
+    print(f"ideal_rms_lsb = {pipeline.rms_difference(calibrated, pipeline.ideal_code(vin)):.4f}")
+    print(f"nominal_rms_lsb = {pipeline.rms_difference(converter.codes(bits, [2.0] * 6), pipeline.ideal_code(vin)):.4f}")
+    at_edges = pipeline.rms_difference(calibrated, pipeline.ideal_code(np.concatenate(edge_inputs)))
+    print(f"against inputs read at the falls of phi1e instead: {at_edges:.4f} LSB rms")
+
+    current = np.mean([stagebench.parse_prints(log, ["supply_current"])["supply_current"] for log in logs])
     print(f"analog_mw = {-current * vdd * 1e3:.4f}")
     if count == converter.CHUNKS:
-        # a coherent record only when whole
-        print(f"sndr_db = {spectrum.sndr(calibrated, converter.CYCLES):.2f}")
+        # only the whole record is coherent
+        word = converter.words(bits, solved)
+        print(f"sndr_db = {spectrum.sndr(word, converter.CYCLES):.2f}")
+        print(f"eight-bit word: {spectrum.sndr(pipeline.eight_bit(word), converter.CYCLES):.2f} dB")
 
-    # each chunk's CPU seconds over the clock periods it runs, its supply ramp and bias start-up included
+    # each chunk's CPU seconds over its clock periods, its power-up included
     costs = [spice.cost(log) for log in logs]
     cpu = [spice.cpu_seconds(log) for log in logs]
     periods = count * converter.periods()

@@ -1,20 +1,27 @@
 import numpy as np
 
-from radix import pipeline, spice, stagebench, waves
+from radix import pipeline, stagebench, waves
 
 RECORD = 64
 CYCLES = 7
-# the record runs as parallel chunks, each with its own warm-up
+# the record runs as chunks, each with its own power-up and warm-up; CI converts one
 CHUNKS = 4
 WARMUP = 2
 LATENCY = 4
 AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
 DECISIONS = [f"d{stage}{side}" for stage in range(1, 7) for side in "hl"] + ["fh", "fm", "fl"]
-# Steps of 2 ns let a Newton iterate at a clock edge overflow and stop the deck; 0.1 ns keeps every
-# step short beside the edges (Design failures, "Time step collapse at the clock edges")
-STEP_LIMIT = 0.1e-9
+# Power-up runs as ngspice's transient operating point (2 us at steps of up to 2 ns, supplies ramped
+# in 10 ns), so the step limit below applies only from the first clock on.
+POWER_UP = "optran 0 0 0 2n 2u 10n"
+START = 0.1e-6
+# Steps of 2 ns let a Newton iterate at a clock edge overflow and stop the deck; 0.2 ns keeps every
+# step short beside the edges, with the decisions of 0.1 ns (Design failures, "Time step collapse at
+# the clock edges")
+STEP_LIMIT = 0.2e-9
 # reltol of this deck alone; a chunk at the kit-wide 1e-4 gave the same decisions (same note)
 RELTOL = 1e-3
+# stage 1 residue, its digit and the opening of its summing-node switch
+STAGE1 = ["v(xadc.r1p)", "v(xadc.r1n)", "v(xadc.x1.rst)"]
 
 
 def input_frequency():
@@ -26,25 +33,25 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS, reltol=RELTOL):
     frequency = input_frequency()
     # the sine is advanced so that sample n of every chunk sees what it would in one long run
     phase = 360 * frequency * chunk * record * stagebench.PERIOD % 360
-    stop = stagebench.START + periods(record) * stagebench.PERIOD
-    first = stagebench.START + WARMUP * stagebench.PERIOD
+    stop = START + periods(record) * stagebench.PERIOD
+    first = START + WARMUP * stagebench.PERIOD
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
-    saved = " ".join(f"v({name})" for name in DECISIONS)
+    saved = " ".join(["v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e)"] + STAGE1
+                     + [f"v({name})" for name in DECISIONS])
     measures = f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}\nrusage all"
     return f"""* whole converter, coherent sine
 {preamble}
-{stagebench.supplies(clock="converter")}
-vinp inpsrc 0 sin(0.6 {AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g} 0 {phase:.8g})
+{stagebench.supplies(clock="converter", start=START, ramp=False)}
+vinp inpsrc 0 sin(0.6 {AMPLITUDE / 2:.6g} {frequency:.8g} {START:.6g} 0 {phase:.8g})
 rinp inpsrc vinp 50
-vinn innsrc 0 sin(0.6 {-AMPLITUDE / 2:.6g} {frequency:.8g} {stagebench.START:.6g} 0 {phase:.8g})
+vinn innsrc 0 sin(0.6 {-AMPLITUDE / 2:.6g} {frequency:.8g} {START:.6g} 0 {phase:.8g})
 rinn innsrc vinn 50
 vconfig config 0 {vddd}
 rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
 .option reltol={reltol:g}
-{stagebench.transient(stop, STEP_LIMIT, "convert.txt", f"v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e) {saved}",
-                      measures)}"""
+{stagebench.transient(stop, STEP_LIMIT, "convert.txt", saved, measures, power_up=POWER_UP)}"""
 
 
 def periods(record=RECORD // CHUNKS):
@@ -53,18 +60,17 @@ def periods(record=RECORD // CHUNKS):
 
 
 def decisions(table, vddd, record=RECORD // CHUNKS):
-    """Input at each stage 1 sampling edge, and each stage's bits for that sample."""
+    """Stage 1 sampling edges (falls of phi1e) and each stage's bits for those samples."""
     time = table["time"]
     half = vddd / 2
     falls = {
         1: waves.crossings(time, table["v(xadc.phi1e)"], half, "fall"),
         0: waves.crossings(time, table["v(xadc.phi2e)"], half, "fall"),
     }
-    first = stagebench.START + WARMUP * stagebench.PERIOD
+    first = START + WARMUP * stagebench.PERIOD
     edges = falls[1][falls[1] > first][:record]
     if len(edges) < record:
         raise ValueError(f"{len(edges)} sampling edges for {record} samples")
-    vin = waves.value_at(time, table["v(vinp)"] - table["v(vinn)"], edges)
     bits = {}
     when = edges
     for stage in range(1, 8):
@@ -75,11 +81,31 @@ def decisions(table, vddd, record=RECORD // CHUNKS):
         names = [f"d{stage}h", f"d{stage}l"] if stage < 7 else ["fh", "fm", "fl"]
         for name in names:
             bits[name] = (waves.value_at(time, table[f"v({name})"], read) > half).astype(int)
-    return vin, bits
+    return edges, bits
 
 
-def codes(bits, gains):
+def stage1_record(table, vddd, edges):
+    """Per sample: the opening of stage 1's summing-node switch (fall of its reset control) and stage
+    1's residue at the end of its amplify phase, read when stage 2 samples it."""
+    time = table["time"]
+    half = vddd / 2
+    resets = waves.crossings(time, table["v(xadc.x1.rst)"], half, "fall")
+    # the reset control trails phi1e through two gates
+    opens = waves.first_after(resets, edges - 1e-9)
+    if np.any(opens - edges > 1e-9):
+        raise ValueError("a summing-node switch of stage 1 does not open at its sampling edge")
+    ends = waves.first_after(waves.crossings(time, table["v(xadc.phi2e)"], half, "fall"), edges)
+    residue = waves.value_at(time, table["v(xadc.r1p)"] - table["v(xadc.r1n)"], ends - 50e-12)
+    return opens, residue
+
+
+def words(bits, gains):
+    """code[9:0] from the stage decisions with the given stage gains."""
     digits = np.column_stack([pipeline.stage_digit(bits[f"d{stage}h"], bits[f"d{stage}l"])
                               for stage in range(1, 7)])
     flash = pipeline.flash_value(bits["fh"], bits["fm"], bits["fl"])
-    return pipeline.eight_bit(pipeline.output_word(pipeline.reconstruct(digits, flash, gains)))
+    return pipeline.output_word(pipeline.reconstruct(digits, flash, gains))
+
+
+def codes(bits, gains):
+    return pipeline.eight_bit(words(bits, gains))
