@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from radix import solve, spice, waves
+from radix import figures, solve, spice, waves
 
 PERIOD = 50e-9
 # the clock starts once the bias has settled after the supply ramp
@@ -262,21 +262,54 @@ FULL = 0.38
 STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS for _ in range(2)]
 MEMORY = [sample for config in solve.CONFIGS
           for sample in (("A", FULL), (config, LEVELS[0]), ("A", -FULL), (config, LEVELS[0]))]
-TOGGLED = [("A", LEVELS[0]), ("B", LEVELS[0]), ("A", LEVELS[1]), ("B", LEVELS[1])]
 
 
-def toggled_pairs(vin, vout, high, low, base):
-    """Gains of A and B from the run that toggles S every sample: samples A1 B1 A2 B2."""
-    if not all(high[base:base + 4]) or not all(low[base:base + 4]):
-        raise ValueError("a comparator did not give +1 in the toggled run")
-    gain_a = (vout[base + 2] - vout[base]) / (vin[base + 2] - vin[base])
-    gain_b = (vout[base + 3] - vout[base + 1]) / (vin[base + 3] - vin[base + 1])
-    return gain_a, gain_b
+def toggled_run(first, second):
+    """Two lead samples, then the reads, so that every read follows the other configuration."""
+    lead = [(first, LEVELS[0]), (second, LEVELS[0])]
+    return lead + lead + [(first, LEVELS[1]), (second, LEVELS[1])]
+
+
+# the pairs that the engine alternates: S toggled at K = 0, then at K = 1
+TOGGLED = toggled_run("A", "B") + toggled_run("C", "D")
+TOGGLED_RUN = len(toggled_run("A", "B"))
+
+
+def toggled_pair(vin, vout, high, low, sequence, base):
+    """Gains of both configurations of the toggled run that starts at sample base."""
+    run = sequence[base:base + TOGGLED_RUN]
+    first, second = (run[0][0], run[1][0]) if len(run) == TOGGLED_RUN else (None, None)
+    if first == second or run != toggled_run(first, second):
+        raise ValueError(f"sample {base} does not start a toggled run of two configurations")
+    if min(len(vin), len(vout), len(high), len(low)) < base + TOGGLED_RUN:
+        raise ValueError(f"{first}/{second}: the record ends inside the toggled run")
+
+    reads = range(base + 2, base + TOGGLED_RUN)
+    if not all(high[read] and low[read] for read in reads):
+        raise ValueError(f"{first}/{second}: a comparator did not give +1 in the toggled run")
+
+    found = {}
+    for config, (one, two) in ((first, (base + 2, base + 4)), (second, (base + 3, base + 5))):
+        step = vin[two] - vin[one]
+        if not step > 0:
+            raise ValueError(f"{config}: the input did not step up between its toggled reads")
+        found[config] = float((vout[two] - vout[one]) / step)
+    if not all(np.isfinite(list(found.values()))):
+        raise ValueError(f"{first}/{second}: toggled gains are not finite")
+    return found
+
+
+def toggle_errors(static, toggled):
+    """Worst move of G_A and G_B with S toggled, in %, and the move of R_CD, in ppm."""
+    worst_pct = 100 * figures.worst_magnitude(toggled[name] / static[name] - 1 for name in ("A", "B"))
+    ratio = toggled["C"] / toggled["D"]
+    cd_ppm = 1e6 * figures.worst_magnitude([ratio / (static["C"] / static["D"]) - 1])
+    return worst_pct, cd_ppm, ratio
 
 
 def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     """Solve the gain of one calibrated stage from its four configurations on transistors; with extra,
-    also the memory and the toggled-S run."""
+    also the memory and the toggled runs of A with B and of C with D."""
     sequence = [STATIC[0]] * WARMUP + STATIC + (MEMORY + TOGGLED if extra else [])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain"))
     spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
@@ -298,6 +331,9 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     if extra:
         stop = end + len(MEMORY)
         found["memory"] = memory(vin[:stop], vout[:stop], sequence[:stop], end, measured)
-        gain_a, gain_b = toggled_pairs(vin, vout, high, low, stop)
-        found["toggle_pct"] = 100 * max(abs(gain_a / measured["A"] - 1), abs(gain_b / measured["B"] - 1))
+        toggled = {}
+        for base in range(stop, len(sequence), TOGGLED_RUN):
+            toggled.update(toggled_pair(vin, vout, high, low, sequence, base))
+        found["toggled"] = toggled
+        found["toggle_pct"], found["toggle_cd_ppm"], found["ratio_cd_toggled"] = toggle_errors(measured, toggled)
     return found

@@ -107,11 +107,131 @@ def test_memory_needs_full_scale_of_both_signs():
         stagebench.memory(vin, vout, stagebench.STATIC[:8], 0, gain)
 
 
-def test_toggled_pairs():
-    vin = np.array([0.16, 0.16, 0.36, 0.36])
-    vout = np.array([1.9 * 0.16, 1.8 * 0.16, 1.9 * 0.36, 1.8 * 0.36])
-    ones = np.ones(4, dtype=bool)
-    assert stagebench.toggled_pairs(vin, vout, ones, ones, 0) == pytest.approx((1.9, 1.8))
+TOGGLED_GAIN = {"A": 1.95, "B": 1.90, "C": 1.23, "D": 1.22}
+
+
+def toggled_record(partner_offset=0.0):
+    """Memory block's last sample, then both toggled runs; a residue moves by partner_offset whenever its
+    previous sample is not the other configuration of its pair."""
+    partner = {"A": "B", "B": "A", "C": "D", "D": "C"}
+    sequence = [("D", stagebench.LEVELS[0])] + stagebench.TOGGLED
+    vin = np.array([level for _, level in sequence])
+    vout = np.array([TOGGLED_GAIN[config] * level - 0.3 for config, level in sequence])
+    for index in range(1, len(sequence)):
+        if sequence[index - 1][0] != partner[sequence[index][0]]:
+            vout[index] += partner_offset
+    ones = np.ones(len(sequence), dtype=bool)
+    return sequence, vin, vout, ones
+
+
+def test_toggled_runs_alternate_both_pairs():
+    assert [config for config, _ in stagebench.TOGGLED] == list("ABABAB" + "CDCDCD")
+    for base, pair in ((0, "AB"), (stagebench.TOGGLED_RUN, "CD")):
+        # every read follows the other configuration of its pair
+        for index in range(base + 2, base + stagebench.TOGGLED_RUN):
+            assert {stagebench.TOGGLED[index][0], stagebench.TOGGLED[index - 1][0]} == set(pair)
+
+
+def test_toggled_pair_reads_after_the_other_configuration():
+    sequence, vin, vout, ones = toggled_record(partner_offset=0.02)
+    found = stagebench.toggled_pair(vin, vout, ones, ones, sequence, 1)
+    assert found == pytest.approx({"A": 1.95, "B": 1.90}, abs=1e-12)
+    found = stagebench.toggled_pair(vin, vout, ones, ones, sequence, 1 + stagebench.TOGGLED_RUN)
+    assert found == pytest.approx({"C": 1.23, "D": 1.22}, abs=1e-12)
+
+
+def test_toggled_pair_keeps_c_and_d_apart():
+    sequence, vin, vout, ones = toggled_record()
+    swapped = [("D" if config == "C" else "C" if config == "D" else config, level) for config, level in sequence]
+    found = stagebench.toggled_pair(vin, vout, ones, ones, swapped, 1 + stagebench.TOGGLED_RUN)
+    assert found == pytest.approx({"C": 1.22, "D": 1.23}, abs=1e-12)
+
+    # swapped, R_CD reads inverted, about 16,000 ppm from static
+    toggled = {**stagebench.toggled_pair(vin, vout, ones, ones, sequence, 1), **found}
+    assert stagebench.toggle_errors(TOGGLED_GAIN, toggled)[1] == pytest.approx(1e6 * (1 - (1.22 / 1.23) ** 2))
+
+
+def test_toggled_pair_needs_plus_one_at_every_read():
+    sequence, vin, vout, ones = toggled_record()
+    for read in range(3, 7):
+        high = ones.copy()
+        high[read] = False
+        with pytest.raises(ValueError):
+            stagebench.toggled_pair(vin, vout, high, ones, sequence, 1)
+        with pytest.raises(ValueError):
+            stagebench.toggled_pair(vin, vout, ones, high, sequence, 1)
+
+
+@pytest.mark.parametrize("base", [0, 2, 9])
+def test_toggled_pair_fails_off_the_start_of_a_run(base):
+    sequence, vin, vout, ones = toggled_record()
+    with pytest.raises(ValueError):
+        stagebench.toggled_pair(vin, vout, ones, ones, sequence, base)
+
+
+def test_toggled_pair_fails_on_a_short_or_garbled_record():
+    sequence, vin, vout, ones = toggled_record()
+    with pytest.raises(ValueError):
+        stagebench.toggled_pair(vin[:6], vout[:6], ones, ones, sequence, 1)
+    with pytest.raises(ValueError):
+        stagebench.toggled_pair(vin, vout, ones, ones, sequence[:6], 1)
+    vout[4] = np.nan
+    with pytest.raises(ValueError):
+        stagebench.toggled_pair(vin, vout, ones, ones, sequence, 1)
+    for stepped in (vin[3], vin[5] - 0.4):
+        flat = vin.copy()
+        flat[5] = stepped
+        with pytest.raises(ValueError):
+            stagebench.toggled_pair(flat, vout, ones, ones, sequence, 1)
+    same = list(sequence)
+    same[2] = ("A", same[2][1])
+    with pytest.raises(ValueError):
+        stagebench.toggled_pair(vin, vout, ones, ones, same, 1)
+
+
+def test_measure_stage_reads_both_toggled_runs(monkeypatch, tmp_path):
+    sequence = [stagebench.STATIC[0]] * stagebench.WARMUP + stagebench.STATIC + stagebench.MEMORY + stagebench.TOGGLED
+    toggled_from = len(sequence) - len(stagebench.TOGGLED)
+    static = {"A": 1.95, "B": 1.90, "C": 1.23, "D": 1.22}
+    moved = {"A": 1.95 * (1 - 3e-4), "B": 1.90 * (1 + 2e-4), "C": 1.23 * (1 + 40e-6), "D": 1.22}
+    vin, vout = [], []
+    for index, (config, level) in enumerate(sequence):
+        gain = (moved if index >= toggled_from else static)[config]
+        vin.append(level)
+        vout.append(gain * level - 0.4 * (level > 0.1) + 0.4 * (level < -0.1))
+    monkeypatch.setattr(stagebench.spice, "run", lambda *args: "")
+    monkeypatch.setattr(stagebench.spice, "preamble", lambda *args, **keywords: "")
+    monkeypatch.setattr(stagebench.waves, "read_wrdata", lambda path: synthetic(2, len(sequence), vin, vout))
+
+    found = stagebench.measure_stage(2, tmp_path, None, None, {name: 0.0 for name in "ABCD"}, 1.2)
+    assert found["gains"] == pytest.approx(static, abs=1e-9)
+    assert found["toggled"] == pytest.approx(moved, abs=1e-9)
+    assert found["toggle_pct"] == pytest.approx(0.03, rel=1e-5)
+    assert found["toggle_cd_ppm"] == pytest.approx(40.0, rel=1e-4)
+
+
+def test_toggle_errors_against_the_static_gains():
+    static = {"A": 1.95, "B": 1.90, "C": 1.2300, "D": 1.2200}
+    toggled = {"A": 1.95 * (1 - 4e-4), "B": 1.90 * (1 + 1e-4), "C": 1.2300 * (1 + 30e-6), "D": 1.2200}
+    pct, ppm, ratio = stagebench.toggle_errors(static, toggled)
+    assert pct == pytest.approx(0.04)
+    assert ppm == pytest.approx(30.0, rel=1e-6)
+    assert ratio == pytest.approx(1.23 * (1 + 30e-6) / 1.22)
+    # B worse than A, and R_CD moved down
+    toggled = {"A": 1.95 * (1 + 1e-4), "B": 1.90 * (1 - 4e-4), "C": 1.2300, "D": 1.2200 * (1 + 30e-6)}
+    pct, ppm, _ = stagebench.toggle_errors(static, toggled)
+    assert pct == pytest.approx(0.04)
+    assert ppm == pytest.approx(30.0, rel=1e-4)
+
+
+def test_toggle_errors_fail_on_a_missing_or_garbled_gain():
+    static = {"A": 1.95, "B": 1.90, "C": 1.23, "D": 1.22}
+    with pytest.raises(KeyError):
+        stagebench.toggle_errors(static, {"A": 1.95, "B": 1.90})
+    with pytest.raises(ValueError):
+        stagebench.toggle_errors(static, {**static, "C": float("nan")})
+    with pytest.raises(ValueError):
+        stagebench.toggle_errors(static, {**static, "A": float("inf")})
 
 
 def test_delta_deck_sets_every_configuration():
