@@ -29,12 +29,17 @@ def main():
         print(f"stage {stage}: R_AB {found['ratio_ab']:.6f}, R_CD {found['ratio_cd']:.6f}, "
               f"A {found['solution'].amplifier_gain:.2f}, x {found['solution'].parasitic:.3f}")
         print(f"stage {stage}: solved {found['solution'].gain:.6f}, direct {found['direct']:.6f}, "
-              f"error {found['error_pct']:+.4f} %, toggled S {found['toggle_pct']:.4f} % from static")
+              f"error {found['error_pct']:+.4f} %")
+        toggled = ", ".join(f"{name} {found['toggled'][name]:.6f}" for name in solve.CONFIGS)
+        print(f"stage {stage}: toggled gains {toggled}, A and B at most {found['toggle_pct']:.4f} % from static")
+        print(f"stage {stage}: R_CD toggled {found['ratio_cd_toggled']:.7f} against static {found['ratio_cd']:.7f}, "
+              f"{found['toggle_cd_ppm']:.1f} ppm")
         memory = ", ".join(f"{name} {100 * found['memory'][name]:+.4f}" for name in solve.CONFIGS)
         print(f"stage {stage}: memory (% of the previous residue) {memory}")
     print(f"error_pct = {figures.worst_magnitude(found['error_pct'] for found in stages.values()):.5f}")
     print(f"memory_pct = {100 * figures.worst_magnitude(value for found in stages.values() for value in found['memory'].values()):.5f}")
-    print(f"toggle_pct = {max(found['toggle_pct'] for found in stages.values()):.5f}")
+    print(f"toggle_pct = {figures.worst_magnitude(found['toggle_pct'] for found in stages.values()):.5f}")
+    print(f"toggle_cd_ppm = {figures.worst_magnitude(found['toggle_cd_ppm'] for found in stages.values()):.3f}")
     print(f"CPU seconds of this bench's simulations: {spice.bench_cpu_seconds():.0f}")
 
 
