@@ -271,8 +271,10 @@ def toggled_run(first, second):
 
 
 # the pairs that the engine alternates: S toggled at K = 0, then at K = 1
-TOGGLED = toggled_run("A", "B") + toggled_run("C", "D")
 TOGGLED_RUN = len(toggled_run("A", "B"))
+# one more sample closes the sequence, so that the last read, like every other, has the next sample's
+# input and S launched in its amplify phase; without it stage 1's last D residue moved 4.3 uV at tt
+TOGGLED = toggled_run("A", "B") + toggled_run("C", "D") + [("C", LEVELS[1])]
 
 
 def toggled_pair(vin, vout, high, low, sequence, base):
@@ -332,7 +334,7 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
         stop = end + len(MEMORY)
         found["memory"] = memory(vin[:stop], vout[:stop], sequence[:stop], end, measured)
         toggled = {}
-        for base in range(stop, len(sequence), TOGGLED_RUN):
+        for base in (stop, stop + TOGGLED_RUN):
             toggled.update(toggled_pair(vin, vout, high, low, sequence, base))
         found["toggled"] = toggled
         found["toggle_pct"], found["toggle_cd_ppm"], found["ratio_cd_toggled"] = toggle_errors(measured, toggled)

@@ -125,7 +125,7 @@ def toggled_record(partner_offset=0.0):
 
 
 def test_toggled_runs_alternate_both_pairs():
-    assert [config for config, _ in stagebench.TOGGLED] == list("ABABAB" + "CDCDCD")
+    assert [config for config, _ in stagebench.TOGGLED] == list("ABABAB" + "CDCDCD" + "C")
     for base, pair in ((0, "AB"), (stagebench.TOGGLED_RUN, "CD")):
         # every read follows the other configuration of its pair
         for index in range(base + 2, base + stagebench.TOGGLED_RUN):
