@@ -19,7 +19,7 @@ RIPPLE = 0.025
 
 
 def run(folder, header, netlist, vddd, ripple):
-    preamble = spice.preamble(header, netlist, parents=("stage_cal",))
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
     deck = stagebench.sequence_deck(preamble, 1, SEQUENCE, vddd, ripple=ripple)
     spice.run(deck, folder, "psrr")
     table = waves.read_wrdata(folder / "sequence.txt")

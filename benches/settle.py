@@ -17,7 +17,7 @@ SPACING = 4e-9
 def main():
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    preamble = spice.preamble(header, netlist, parents=("stage_cal",))
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
     spice.run(stagebench.sequence_deck(preamble, 1, SEQUENCE, vddd), folder, "settle")
     table = waves.read_wrdata(folder / "sequence.txt")
     tails = [stagebench.residues(table, 1, len(SEQUENCE), vddd, back=back)[1]

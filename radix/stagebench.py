@@ -103,7 +103,7 @@ def pwl(points, edge=150e-12):
 
 
 def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0):
-    """Stage under test with the next stage as load, one (config, level) per sample."""
+    """Stage under test with the next stage's input network as load, one (config, level) per sample."""
     sample_phase, early, amplify = phases(stage)
     launch = [(max(sampling_start(stage, index, period) - 0.4 * period, 0.0), config, level)
               for index, (config, level) in enumerate(sequence)]
@@ -111,14 +111,10 @@ def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0):
     minus = pwl([(time, 0.6 - level / 2) for time, _, level in launch])
     kwave = pwl([(time, SWITCH[config][0] * vddd) for time, config, _ in launch])
     swave = pwl([(time, SWITCH[config][1] * vddd) for time, config, _ in launch])
-    nxt = stage + 1
-    load_phases = " ".join(phases(nxt))
-    if nxt <= 3:
-        load = (f"xload outp outn loadp loadn refp refn vcm vcmi t55 t65 ib{nxt} {load_phases} 0 vddd "
-                f"loadh loadl vdda vddd 0 stage_cal")
-    else:
-        load = (f"xload outp outn loadp loadn refp refn vcm vcmi t55 t65 ib{nxt} {load_phases} "
-                f"loadh loadl vdda vddd 0 stage_plain")
+    load_sample, load_early, _ = phases(stage + 1)
+    load_cell = "stage_load" if stage + 1 <= 3 else "stage_load_plain"
+    load = (f"xload outp outn refp refn vcm vcmi t55 t65 {load_sample} {load_early} loadh loadl vdda vddd 0 "
+            f"{load_cell}")
     stop = START + (len(sequence) + 1) * period + 5e-9
     return f"""* stage {stage} gain sequence
 {preamble}
@@ -278,7 +274,7 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     """Solve the gain of one calibrated stage from its four configurations on transistors; with extra,
     also the memory and the toggled-S run."""
     sequence = [STATIC[0]] * WARMUP + STATIC + (MEMORY + TOGGLED if extra else [])
-    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_plain"))
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
     spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")
     vin, vout, high, low = residues(table, stage, len(sequence), vddd)
