@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -139,3 +141,14 @@ def test_parse_prints_reads_a_measure_line_as_ngspice_pads_it():
 def test_parse_prints_fails_on_an_empty_garbled_or_doubled_print(log):
     with pytest.raises(ValueError):
         stagebench.parse_prints(log, ["supply_current"])
+
+
+@pytest.mark.parametrize("stage, cell", [(1, "stage_load"), (2, "stage_load"), (3, "stage_load_plain")])
+def test_load_is_the_next_stage_input_network(stage, cell):
+    deck = stagebench.sequence_deck("* nothing", stage, [("A", 0.16)], 1.2)
+    load = [line.split() for line in deck.splitlines() if line.startswith("xload")]
+    assert len(load) == 1 and load[0][-1] == cell
+    ports = (Path(__file__).resolve().parent.parent / "cells" / f"{cell}.spice").read_text().split("\n")[0].split()[2:]
+    assert len(load[0]) - 2 == len(ports)
+    # the next stage samples in this stage's amplify phase
+    assert load[0][1 + ports.index("ps")] == stagebench.phases(stage)[2]
