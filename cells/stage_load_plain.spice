@@ -7,8 +7,8 @@ xsample sample sampleb vddd vss sg13g2_inv_1
 xlatch latch pse vddd vss sg13g2_inv_1
 xrst rst latch vddd vss sg13g2_inv_1
 
-* The plates are held at vcm until the first sampling phase, else their level from the supply ramp
-* reaches vcmi through the first sample and vcmi takes ten periods to recover.
+* The plates are held at vcm until the first sampling phase, so that their level from the supply ramp
+* does not reach vcmi through the first sample (see stage_load).
 xrunning running sampleb vddd vddd sg13_lv_pmos w=0.5u l=0.13u ; set in the first sampling phase, nothing discharges it
 xidle idle running vddd vss sg13g2_inv_1
 
