@@ -25,10 +25,15 @@ def main():
         jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}",
                                    header, netlist, delta, vddd, extra=False) for stage in (1, 2, 3)}
         # the converter chunks run beside the three stage benches
-        chunks = [pool.submit(spice.run, converter.deck(preamble, vddd, chunk), folder / f"adc{chunk}", "convert")
+        chunks = [pool.submit(converter.run_chunk, preamble, vddd, chunk, folder / f"adc{chunk}")
                   for chunk in range(count)]
         stages = {stage: job.result() for stage, job in jobs.items()}
-        logs = [job.result() for job in chunks]
+        runs = [job.result() for job in chunks]
+    logs = [log for log, _, _ in runs]
+    for chunk, (_, limit, stopped) in enumerate(runs):
+        if stopped:
+            print(f"chunk {chunk} stopped with timestep too small after {stopped:.0f} CPU-seconds and ran again "
+                  f"at a {1e9 * limit:g} ns step limit")
 
     solved = [stages[stage]["solution"].gain for stage in (1, 2, 3)] + [2.0] * 3
     for stage in (1, 2, 3):
@@ -73,7 +78,7 @@ def main():
 
     # each chunk's CPU seconds over its clock periods, its power-up included
     costs = [spice.cost(log) for log in logs]
-    cpu = [spice.cpu_seconds(log) for log in logs]
+    cpu = [spice.cpu_seconds(log) + stopped for log, _, stopped in runs]
     periods = count * converter.periods()
     print("chunk CPU seconds: " + ", ".join(f"{seconds:.0f}" for seconds in cpu))
     print(f"cpu_s_per_period = {sum(cpu) / periods:.2f}")

@@ -12,9 +12,11 @@ LEVEL = 0.35
 SAMPLES = 20
 # two levels of one digit first, for the stage gain
 GAIN_LEVEL = 0.25
-SEQUENCE = ([("A", LEVEL)] * stagebench.WARMUP + [("A", GAIN_LEVEL), ("A", LEVEL)]
+# the quiet and rippled runs share their start, so two warm-up periods do
+WARMUP = 2
+SEQUENCE = ([("A", LEVEL)] * WARMUP + [("A", GAIN_LEVEL), ("A", LEVEL)]
             + [("A", LEVEL if index % 2 == 0 else -LEVEL) for index in range(SAMPLES)])
-FIRST = stagebench.WARMUP + 2
+FIRST = WARMUP + 2
 RIPPLE = 0.025
 
 

@@ -183,3 +183,84 @@ was rerun with the summing nodes, plates and outputs saved, and its netlists wer
      - convert prints ``cpu_s_per_period`` (CPU time of its chunks, from the operating system) and
        each Python bench prints its simulations' CPU seconds; Design failures, "Simulation cost of the
        whole converter"
+
+Review of the repaired converter
+--------------------------------
+
+The repaired schematic was reviewed against two reruns on it: settle at slow, and one 16-sample converter
+chunk at tt with every stage's residue, the phases and both supplies saved. A second reading of the
+repairs added N6 to N10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The convert bench read each input at the 50 % point of phi1e's fall, but stage 1 samples about
+       0.4 ns earlier at tt and 0.7 ns at slow. Against those inputs stage 1's residue fitted to 2.46 mV
+       rms, so ideal_rms_lsb mostly measured the bench's timing.
+     - masks convert_typical
+     - Each input is read at the pins at the fall of stage 1's summing-node reset control less one
+       aperture delay per record, fitted by least squares to stage 1's residue, and the ideal quantizer
+       takes those values.
+     - convert at every corner prints ``aperture_ps`` and ``stage1_fit_mv`` beside ``ideal_rms_lsb``;
+       ``radix.aperture`` and its tests (known delay of either sign, a wrong instant, garbled input, a
+       missing node)
+   * - N2
+     - sndr_db was computed on code[9:2], which quantizes the record twice.
+     - misreads sndr
+     - Spectra are computed on code[9:0]. Only the whole 64-sample record is coherent, so the figure is
+       printed where the whole record is converted.
+     - ``make sweep-convert``; the model bench (pending)
+   * - N3
+     - At slow the output common mode of ota_cal is still rising at the end of amplify, and each residue
+       drifts with it (settle reads 0.466 % in D).
+     - breaks settling at slow; biases R_CD at slow
+     - A common-mode loop that settles in the first half of amplify at slow. Not built yet.
+     - settle at every corner; settling stays in ``signoff/pending``
+   * - N4
+     - The toggled-S run started after a D sample, so A's toggled gain mixed a D-to-A change into
+       toggle_pct.
+     - misreads toggle
+     - Each toggled run is led by two alternating samples, so every read follows the other member of its
+       pair.
+     - gainsolve ``toggle_pct``; project row toggle at every corner
+   * - N5
+     - CI took 99 minutes and 744 CPU-minutes with the converter at tt only; a chunk spent 20,017 of its
+       33,200 points in its 2 us start under the 0.1 ns step limit.
+     - blocks every-corner rows and the mismatch run
+     - Power-up runs as ngspice's transient operating point, so the step limit applies from the first
+       clock. Stage decks load the stage under test with the next stage's input network alone.
+     - each bench prints its CPU seconds; CI wall and CPU time with the results in the README
+   * - N6
+     - The budget gave the model and the faults no CPU time at three corners.
+     - breaks the budget
+     - The budget table holds the model at three corners and four faults.
+     - CPU minutes per bench beside the budget table in the README; the model is pending
+   * - N7
+     - The start lever was smaller than claimed, because cost per point differs between decks.
+     - costs margin
+     - Measured with the power-up moved out of the step limit.
+     - convert prints ``cpu_s_per_period`` at every corner
+   * - N8
+     - Inputs read from the sampled plates would hide the sampling switch's distortion.
+     - hides an error that breaks sndr
+     - Inputs are read at the pins. The model's sampling term comes with the model.
+     - convert (``aperture_ps``, ``stage1_fit_mv``); the model bench (pending)
+   * - N9
+     - A 2 mV common-mode move over the second half of amplify uses the whole 2e-4 settling allowance.
+     - breaks 2e-4 settling at slow
+     - Budget of 0.2 mV over the last 8 ns of amplify at slow. Not built yet.
+     - settle is to print ``cm_move_mv`` at every corner (pending with N3)
+   * - N10
+     - No run alternated C with D as the engine does at K = 1, and the solved gain moves 8.2 times
+       R_CD's error.
+     - breaks the calibration while gain_solve passes
+     - gainsolve runs C and D alternating, led by two alternating samples, and compares R_CD with its
+       static value.
+     - gainsolve ``toggle_cd_ppm``; project row toggle_cd (at most 50 ppm) at every corner

@@ -227,3 +227,79 @@ At typical that run differed by up to 0.57 % in B although the normal run was fl
 common-mode refresh, the bootstrap droop over 124 ns), so the bench now reads each residue's tail at the
 end of amplify and 4 ns and 8 ns before it, and extrapolates the final value from the geometric tail, or
 bounds it by the last step where the tail is not geometric.
+
+Inputs read at the clock edge
+-----------------------------
+The convert bench read each input at the 50 % point of phi1e's fall, but stage 1 samples before it: the
+bottom plates lag the pins through their switches, and the summing-node switch opens on its own reset
+control, which trails phi1e by two gates. The bench now reads the input at the pins at each fall of stage
+1's reset control (xadc.x1.rst) less one aperture delay, which it fits by least squares so that stage 1's
+residue is best explained by gain, DAC level and offset. Scratch converter chunks of 2026-12-21 (16
+samples, 0.2 ns step limit) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reset control after phi1e
+     - Fitted aperture
+     - Stage 1 fit at the sampling instant
+     - Stage 1 fit at the phi1e fall
+   * - tt
+     - 71 ps
+     - 450 ps
+     - 0.091 mV rms
+     - 2.56 mV rms
+   * - slow
+     - 111 ps
+     - 867 ps
+     - 0.178 mV rms
+     - 5.15 mV rms
+   * - fast
+     - 52 ps
+     - 328 ps
+     - 0.060 mV rms
+     - 1.82 mV rms
+
+Power-up under the step limit
+-----------------------------
+A ``.tran`` step limit holds from time zero, so the converter's 2 us power-up ran at 0.1 ns steps and took
+about 20,000 of a chunk's 33,000 points. Every transient deck now powers up as ngspice's transient
+operating point (``optran``, supplies ramped in 10 ns and held for 2 us at steps of up to 10 ns), and its
+clock starts 0.1 us into the transient that follows, so the step limit applies from the first clock on.
+The supplies are steady sources, because the transient after the operating point starts at time zero
+again. A 16-sample converter chunk at slow then took 1,427 CPU-seconds against 2,414 before (scratch runs
+of 2026-12-21, with two to seven other runs on the eight cores, at the 0.1 ns limit and 2 ns steps in the
+power-up), 1,411 at tt and 1,470 at fast.
+
+Converter step limit of 0.2 ns
+------------------------------
+With the power-up out of the step limit, the converter chunk at 0.2 ns gave the same decision bits in
+every stage as at 0.1 ns at tt, slow and fast, sampling edges within 2.5 ps and stage 1 residues within
+45 uV (scratch runs of 2026-12-21), for 1,244, 1,091 and 1,252 CPU-seconds against 1,411, 1,427 and 1,470.
+The converter deck now runs at 0.2 ns. That is still about 50 CPU-seconds a clock period at slow against
+the 30 asked (signoff/pending, converter_cost).
+
+Static gains read while the common mode settles
+-----------------------------------------------
+In the gain bench at tt (scratch run of 2026-12-21 with both toggled runs), the output common mode of
+stages 2 and 3 started at 733 and 718 mV and fell toward vcm by a factor of about 0.63 a period. With two
+warm-up periods the static reads of A came at 637 and 618 mV, and because the gain follows the output
+operating point (design review N3), the static A gains of stages 2 and 3 read about 0.04 % above their
+toggled A gains, which agreed with stage 1's within 0.012 %. The same drift moved R_CD between the early
+static blocks and the late toggled ones: a stage 1 deck with the static blocks repeated at its end read
+R_CD 39 ppm lower there, and the toggled R_CD 15 ppm below those late blocks. The stage decks now run
+eight warm-up periods. The last sample of a deck also read differently from the others, because no next
+input or S edge fell in its amplify phase (4.3 uV on D at tt), so every gain sequence ends on one more
+sample that is not read.
+
+Plates of the light stage load at power-up
+------------------------------------------
+The stage decks first loaded the stage under test with a whole next stage, whose amplifier and logic do
+not load it. The decks now use stage_load (and stage_load_plain for stage 3), the next stage's input
+network alone. In its first version the load's plates floated until the first sampling phase and came out
+of the supply ramp at 0.25 V and about 1.05 V, because the PMOS switches to refp conduct while vddd is
+still low. The first sample then pulled vcmi from 0.270 to 0.235 V, and vcmi took about ten periods to
+recover. The plates are now parked at refn and refp until the first sampling phase. With the load, settle
+at slow took 281 CPU-seconds against 450 with the whole stage (a pair of runs made together on
+2026-12-21), and the residues at the end of amplify agree with the whole-stage load within 0.03 mV.

@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import numpy as np
 
-from radix import pipeline, stagebench, waves
+from radix import pipeline, spice, stagebench, waves
 
 RECORD = 64
 CYCLES = 7
@@ -10,14 +12,13 @@ WARMUP = 2
 LATENCY = 4
 AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
 DECISIONS = [f"d{stage}{side}" for stage in range(1, 7) for side in "hl"] + ["fh", "fm", "fl"]
-# Power-up runs as ngspice's transient operating point (2 us at steps of up to 2 ns, supplies ramped
-# in 10 ns), so the step limit below applies only from the first clock on.
-POWER_UP = "optran 0 0 0 2n 2u 10n"
-START = 0.1e-6
+START = stagebench.START
 # Steps of 2 ns let a Newton iterate at a clock edge overflow and stop the deck; 0.2 ns keeps every
 # step short beside the edges, with the decisions of 0.1 ns (Design failures, "Time step collapse at
 # the clock edges")
 STEP_LIMIT = 0.2e-9
+# a chunk that still stops is run once more at the limit every corner ran through before
+FALLBACK_LIMIT = 0.1e-9
 # reltol of this deck alone; a chunk at the kit-wide 1e-4 gave the same decisions (same note)
 RELTOL = 1e-3
 # stage 1 residue, its digit and the opening of its summing-node switch
@@ -28,7 +29,7 @@ def input_frequency():
     return CYCLES / (RECORD * stagebench.PERIOD)
 
 
-def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS, reltol=RELTOL):
+def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS, reltol=RELTOL, step_limit=STEP_LIMIT):
     """Whole converter in configuration A converting samples chunk*record on of a coherent sine."""
     frequency = input_frequency()
     # the sine is advanced so that sample n of every chunk sees what it would in one long run
@@ -41,7 +42,7 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS, reltol=RELTOL):
     measures = f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}\nrusage all"
     return f"""* whole converter, coherent sine
 {preamble}
-{stagebench.supplies(clock="converter", start=START, ramp=False)}
+{stagebench.supplies(clock="converter")}
 vinp inpsrc 0 sin(0.6 {AMPLITUDE / 2:.6g} {frequency:.8g} {START:.6g} 0 {phase:.8g})
 rinp inpsrc vinp 50
 vinn innsrc 0 sin(0.6 {-AMPLITUDE / 2:.6g} {frequency:.8g} {START:.6g} 0 {phase:.8g})
@@ -51,7 +52,19 @@ rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
 .option reltol={reltol:g}
-{stagebench.transient(stop, STEP_LIMIT, "convert.txt", saved, measures, power_up=POWER_UP)}"""
+{stagebench.transient(stop, step_limit, "convert.txt", saved, measures)}"""
+
+
+def run_chunk(preamble, vddd, chunk, folder):
+    """Log of one chunk, the step limit it ran at, and the CPU seconds of a stopped first attempt."""
+    try:
+        return spice.run(deck(preamble, vddd, chunk), folder, "convert"), STEP_LIMIT, 0.0
+    except RuntimeError:
+        log = (Path(folder) / "convert.log").read_text()
+        if "timestep too small" not in log.lower():
+            raise
+    log2 = spice.run(deck(preamble, vddd, chunk, step_limit=FALLBACK_LIMIT), folder, "convert")
+    return log2, FALLBACK_LIMIT, spice.cpu_seconds(log)
 
 
 def periods(record=RECORD // CHUNKS):

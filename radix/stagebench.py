@@ -5,17 +5,19 @@ import numpy as np
 from radix import figures, solve, spice, waves
 
 PERIOD = 50e-9
-# the clock starts once the bias has settled after the supply ramp
-START = 2e-6
+# Power-up runs as ngspice's transient operating point (supplies ramped in 10 ns, 2 us for the bias to
+# settle), so a deck's step limit applies only from the first clock on.
+POWER_UP = "optran 0 0 0 10n 2u 10n"
+START = 0.1e-6
 LEVELS = (0.16, 0.36)
 SWITCH = {"A": (0, 1), "B": (0, 0), "C": (1, 0), "D": (1, 1)}
 STAGE_CURRENT = {1: "ib1", 2: "ib2", 3: "ib3"}
 
-SUPPLY_TEXT = """vsupa supa 0 {vdda}
+SUPPLY_TEXT = """vsupa supa 0 {{vdd}}
 vripple supa supar sin(0 {ripple:.6g} {ripple_frequency:.6g} {start:.6g})
 rsupa supar supa1 1
 lsupa supa1 vdda 1n
-vsupd supd 0 {vddd}
+vsupd supd 0 {{vddd}}
 rsupd supd supd1 1
 lsupd supd1 vddd 1n
 vrefp refpsrc 0 0.8
@@ -42,31 +44,28 @@ vphi2 phi2src 0 pulse(0 {{vddd}} {late_start2:.6g} 150p 150p {late:.6g} {period:
 rphi2 phi2src phi2 50"""
 
 
-def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench", start=START, ramp=True):
+def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench"):
     """Supplies, bench references, clocks and the shared blocks.
 
     clock="converter" gives only the bench clock and the supplies, for the whole converter, which
     holds its own clock generator, bias and ladder; "bench" feeds the four phases from bench
-    sources with clkgen's timing, which spares the stage benches its edges. Without ramp the
-    supplies are steady, for a deck whose power-up runs as ngspice's transient operating point."""
+    sources with clkgen's timing, which spares the stage benches its edges."""
     blocks = BLOCKS_TEXT
     if clock == "converter":
         blocks = ""
-        clocks = CLOCK_TEXT.format(start=start, high=period / 2 - 0.15e-9, period=period)
+        clocks = CLOCK_TEXT.format(start=START, high=period / 2 - 0.15e-9, period=period)
     elif clock == "bench":
         late = period / 2 - 1.4e-9
-        clocks = PHASE_TEXT.format(start=start, late_start=start + 0.4e-9, start2=start + period / 2,
-                                   late_start2=start + period / 2 + 0.4e-9, early=late - 0.1e-9,
+        clocks = PHASE_TEXT.format(start=START, late_start=START + 0.4e-9, start2=START + period / 2,
+                                   late_start2=START + period / 2 + 0.4e-9, early=late - 0.1e-9,
                                    late=late, period=period)
     else:
         raise ValueError(f"unknown clock {clock!r}")
-    levels = {"vdda": "pwl(0 0 10n {vdd})", "vddd": "pwl(0 0 10n {vddd})"} if ramp else \
-        {"vdda": "{vdd}", "vddd": "{vddd}"}
-    return SUPPLY_TEXT.format(ripple=ripple, ripple_frequency=ripple_frequency, start=start, clock=clocks,
-                              blocks=blocks, **levels)
+    return SUPPLY_TEXT.format(ripple=ripple, ripple_frequency=ripple_frequency, start=START, clock=clocks,
+                              blocks=blocks)
 
 
-def transient(stop, step_limit, file, saved, measures="", power_up=""):
+def transient(stop, step_limit, file, saved, measures=""):
     """Transient analysis and the control block that writes the saved vectors.
 
     A 10 Gohm shunt on every node, far below any leakage that matters here, lets the stage decks run
@@ -74,14 +73,14 @@ def transient(stop, step_limit, file, saved, measures="", power_up=""):
     KLU runs these decks 10 to 20 % faster than the default solver but breaks .noise, so it is set
     here and not for every bench."""
     after = f"{measures}\n" if measures else ""
-    before = f"{power_up}\n" if power_up else ""
     return f""".option rshunt=1e10 klu
 .tran 1n {stop:.6g} 0 {step_limit * 1e9:g}n
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-{before}run
+{POWER_UP}
+run
 {after}wrdata {file} {saved}
 .endc
 .end
@@ -257,7 +256,9 @@ def deltas(folder, header, netlist, vddd):
     return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
 
 
-WARMUP = 2
+# The amplifier's common-mode loop takes its output common mode from about 0.73 V toward vcm by a
+# factor of about 0.63 a period after power-up, so gains are read from the ninth sample on.
+WARMUP = 8
 FULL = 0.38
 STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS for _ in range(2)]
 MEMORY = [sample for config in solve.CONFIGS
@@ -312,7 +313,8 @@ def toggle_errors(static, toggled):
 def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     """Solve the gain of one calibrated stage from its four configurations on transistors; with extra,
     also the memory and the toggled runs of A with B and of C with D."""
-    sequence = [STATIC[0]] * WARMUP + STATIC + (MEMORY + TOGGLED if extra else [])
+    # a closing sample gives the last static read its next sample's edges, as every other read has
+    sequence = [STATIC[0]] * WARMUP + STATIC + (MEMORY + TOGGLED if extra else [STATIC[0]])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
     spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")

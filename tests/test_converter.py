@@ -112,3 +112,33 @@ def test_stage1_record_needs_its_nodes_and_openings():
     late, *_ = converter_table(lag=5e-9)
     with pytest.raises(ValueError):
         converter.stage1_record(late, 1.2, edges)
+
+
+def test_a_chunk_that_stops_runs_again_at_the_fallback_limit(tmp_path, monkeypatch):
+    limits = []
+
+    def run(deck, folder, name):
+        limits.append(deck.split(".tran")[1].split("\n")[0].split()[-1])
+        if len(limits) == 1:
+            (folder / "convert.log").write_text("doAnalyses: TRAN:  Timestep too small\nngspice CPU seconds = 12.5\n")
+            raise RuntimeError("ngspice failed on convert")
+        return "ngspice CPU seconds = 40.0\n"
+
+    monkeypatch.setattr(converter.spice, "run", run)
+    log, limit, stopped = converter.run_chunk("* x", 1.2, 0, tmp_path)
+    assert limits == ["0.2n", "0.1n"]
+    assert limit == converter.FALLBACK_LIMIT and stopped == 12.5
+
+
+def test_a_chunk_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def run(deck, folder, name):
+        calls.append(deck)
+        (folder / "convert.log").write_text("Error: unknown subckt: adc\n")
+        raise RuntimeError("ngspice failed on convert")
+
+    monkeypatch.setattr(converter.spice, "run", run)
+    with pytest.raises(RuntimeError):
+        converter.run_chunk("* x", 1.2, 0, tmp_path)
+    assert len(calls) == 1
