@@ -89,7 +89,8 @@ the schematic, as no block is drawn):
   2 ns step that spanned a whole edge of its breakpoint-free clock; with a step limit of 1, 0.5, 0.2 or
   0.1 ns, with the supply at its full value from the start, or with backward Euler it ran to its end.
 
-Fix: the converter deck limits its step to 0.1 ns (radix/converter.py). With it one 16-sample chunk (a 2
+Fix: the converter deck limits its step to 0.1 ns (radix/converter.py; 0.2 ns since the power-up left the
+limit, in "Converter step limit of 0.2 ns" below). With it one 16-sample chunk (a 2
 us start and 22 clock periods) ran to its end at tt, slow and fast at reltol 1e-3, 2,402 to 2,421
 CPU-seconds each (scratch runs of 2026-12-20). The deck runs at reltol 1e-3 alone among the decks: the
 same chunks at the kit-wide 1e-4 (3,698 CPU-seconds at tt, 3,681 at slow, 3,784 at fast) gave the same
@@ -265,8 +266,12 @@ Power-up under the step limit
 -----------------------------
 A ``.tran`` step limit holds from time zero, so the converter's 2 us power-up ran at 0.1 ns steps and took
 about 20,000 of a chunk's 33,000 points. Every transient deck now powers up as ngspice's transient
-operating point (``optran``, supplies ramped in 10 ns and held for 2 us at steps of up to 10 ns), and its
+operating point (``optran``, supplies ramped in 10 ns and held for 2 us at steps of up to 2 ns), and its
 clock starts 0.1 us into the transient that follows, so the step limit applies from the first clock on.
+At steps of up to 10 ns the operating point failed at tt in every stage deck ("Transient op failed,
+timestep too small", naming supa1 at the first point) in a clean-clone CI run of commit 739b20a, while
+slow and fast ran through. At 2 ns all 27 stage decks of that run passed their power-up (scratch reruns of
+the decks that run wrote, stopped 0.2 us into the transient).
 The supplies are steady sources, because the transient after the operating point starts at time zero
 again. A 16-sample converter chunk at slow then took 1,427 CPU-seconds against 2,414 before (scratch runs
 of 2026-12-21, with two to seven other runs on the eight cores, at the 0.1 ns limit and 2 ns steps in the
@@ -277,8 +282,13 @@ Converter step limit of 0.2 ns
 With the power-up out of the step limit, the converter chunk at 0.2 ns gave the same decision bits in
 every stage as at 0.1 ns at tt, slow and fast, sampling edges within 2.5 ps and stage 1 residues within
 45 uV (scratch runs of 2026-12-21), for 1,244, 1,091 and 1,252 CPU-seconds against 1,411, 1,427 and 1,470.
-The converter deck now runs at 0.2 ns. That is still about 50 CPU-seconds a clock period at slow against
-the 30 asked (signoff/pending, converter_cost).
+The converter deck now runs at 0.2 ns. A 0.5 ns limit stopped the fast chunk with "timestep too small"
+at 0.60 us, so a chunk that stops at 0.2 ns is run once more at 0.1 ns, and the bench prints that it was.
+At 0.2 ns the converter still takes about 50 CPU-seconds a clock period at slow against the 30 asked.
+The attempts on that budget so far are KLU and reltol 1e-3 in the converter deck (first converter), the
+power-up as a transient operating point and the 0.2 ns limit. What remains is the device count: the
+converter holds about 2,100 devices, of which stage_logic takes 600, mdac_cal 550 and the comparators
+435 (signoff/pending, converter_cost).
 
 Static gains read while the common mode settles
 -----------------------------------------------

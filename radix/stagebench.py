@@ -7,7 +7,7 @@ from radix import figures, solve, spice, waves
 PERIOD = 50e-9
 # Power-up runs as ngspice's transient operating point (supplies ramped in 10 ns, 2 us for the bias to
 # settle), so a deck's step limit applies only from the first clock on.
-POWER_UP = "optran 0 0 0 10n 2u 10n"
+POWER_UP = "optran 0 0 0 2n 2u 10n"
 START = 0.1e-6
 LEVELS = (0.16, 0.36)
 SWITCH = {"A": (0, 1), "B": (0, 0), "C": (1, 0), "D": (1, 1)}
