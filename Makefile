@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test unit signoff bench sweep-convert sweep-gainsolve clock-stop pending clean
 
-# whole converter at typical
+# whole converter at typical, one 16-sample chunk; make sweep-convert converts the whole record
 sim:
 	signoff sim signoff/adc.toml convert --corner tt
 

@@ -167,19 +167,19 @@ was rerun with the summing nodes, plates and outputs saved, and its netlists wer
    * - L4
      - The converter deck stopped with "timestep too small" at the supply node at a clock edge.
      - blocks convert_typical
-     - The deck limits its step to 0.1 ns. The stop was one Newton iterate at a clock edge that
-       overflowed to NaN, after which every retry started from it; with 5 to 15 ps steps the iterates
-       at each rising edge still overshoot to -4 V in clkgen and -15 V in the comparators and recover.
-       A 16-sample chunk ran to its end at tt, slow and fast with the limit; the circuit is unchanged
-       and the cure is not proven.
-       Design failures, "Time step collapse at the clock edges".
-     - convert at tt (whole record) and at slow and fast (one chunk) in CI
+     - The deck limits its step to 0.2 ns from the first clock on (0.1 ns while its power-up was under
+       the limit), and a chunk that still stops runs once more at 0.1 ns. The stop was one Newton
+       iterate at a clock edge that overflowed to NaN, after which every retry started from it; with 5
+       to 15 ps steps the iterates at each rising edge still overshoot to -4 V in clkgen and -15 V in the
+       comparators and recover. The circuit is unchanged and the cure is not proven.
+       Design failures, "Time step collapse at the clock edges" and "Converter step limit of 0.2 ns".
+     - convert at tt, slow and fast (one 16-sample chunk each) in CI
    * - L5
      - The converter cost about 55 CPU-seconds a clock period at tt, so three corners did not fit CI.
      - blocks every-corner rows
-     - KLU in every transient deck, reltol 1e-3 in the converter deck alone. Not met: with the step
-       limit a 16-sample chunk takes about 2,400 CPU-seconds at each corner, about 110 a period at slow
-       with the 2 us start counted, against 30; CI converts the whole record at tt only.
+     - KLU in every transient deck, reltol 1e-3 in the converter deck alone, power-up as a transient
+       operating point outside the step limit, and a 0.2 ns limit. Not met: about 50 CPU-seconds a
+       period at slow against 30 (signoff/pending, converter_cost).
      - convert prints ``cpu_s_per_period`` (CPU time of its chunks, from the operating system) and
        each Python bench prints its simulations' CPU seconds; Design failures, "Simulation cost of the
        whole converter"

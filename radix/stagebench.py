@@ -313,14 +313,18 @@ def toggle_errors(static, toggled):
 def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     """Solve the gain of one calibrated stage from its four configurations on transistors; with extra,
     also the memory and the toggled runs of A with B and of C with D."""
-    # a closing sample gives the last static read its next sample's edges, as every other read has
-    sequence = [STATIC[0]] * WARMUP + STATIC + (MEMORY + TOGGLED if extra else [STATIC[0]])
+    # The memory blocks come first with extra, so that the static and toggled reads both fall where the
+    # output common mode has come close to its final level; a closing sample gives the last static
+    # read its next sample's edges, as every other read has.
+    lead = MEMORY if extra else []
+    sequence = [STATIC[0]] * WARMUP + lead + STATIC + (TOGGLED if extra else [STATIC[0]])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
     spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")
     vin, vout, high, low = residues(table, stage, len(sequence), vddd)
-    end = WARMUP + len(STATIC)
-    measured = gains(vin[:end], vout[:end], high, low, sequence[:end], WARMUP)
+    start = WARMUP + len(lead)
+    end = start + len(STATIC)
+    measured = gains(vin[:end], vout[:end], high, low, sequence[:end], start)
     ratio_ab = measured["A"] / measured["B"]
     ratio_cd = measured["C"] / measured["D"]
     solution = solve.solve(ratio_ab, ratio_cd, delta)
@@ -333,10 +337,9 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
         "error_pct": 100 * (solution.gain - measured["A"]) / measured["A"],
     }
     if extra:
-        stop = end + len(MEMORY)
-        found["memory"] = memory(vin[:stop], vout[:stop], sequence[:stop], end, measured)
+        found["memory"] = memory(vin[:start], vout[:start], sequence[:start], WARMUP, measured)
         toggled = {}
-        for base in (stop, stop + TOGGLED_RUN):
+        for base in (end, end + TOGGLED_RUN):
             toggled.update(toggled_pair(vin, vout, high, low, sequence, base))
         found["toggled"] = toggled
         found["toggle_pct"], found["toggle_cd_ppm"], found["ratio_cd_toggled"] = toggle_errors(measured, toggled)

@@ -192,7 +192,7 @@ def test_toggled_pair_fails_on_a_short_or_garbled_record():
 
 
 def test_measure_stage_reads_both_toggled_runs(monkeypatch, tmp_path):
-    sequence = [stagebench.STATIC[0]] * stagebench.WARMUP + stagebench.STATIC + stagebench.MEMORY + stagebench.TOGGLED
+    sequence = [stagebench.STATIC[0]] * stagebench.WARMUP + stagebench.MEMORY + stagebench.STATIC + stagebench.TOGGLED
     toggled_from = len(sequence) - len(stagebench.TOGGLED)
     static = {"A": 1.95, "B": 1.90, "C": 1.23, "D": 1.22}
     moved = {"A": 1.95 * (1 - 3e-4), "B": 1.90 * (1 + 2e-4), "C": 1.23 * (1 + 40e-6), "D": 1.22}
@@ -210,6 +210,8 @@ def test_measure_stage_reads_both_toggled_runs(monkeypatch, tmp_path):
     assert found["toggled"] == pytest.approx(moved, abs=1e-9)
     assert found["toggle_pct"] == pytest.approx(0.03, rel=1e-5)
     assert found["toggle_cd_ppm"] == pytest.approx(40.0, rel=1e-4)
+    # the memory blocks come before the static ones, and this stage has none
+    assert found["memory"] == pytest.approx({name: 0.0 for name in "ABCD"}, abs=1e-9)
 
 
 def test_toggle_errors_against_the_static_gains():
