@@ -228,8 +228,10 @@ repairs added N6 to N10.
        toggle_pct.
      - misreads toggle
      - Each toggled run is led by two alternating samples, so every read follows the other member of its
-       pair.
-     - gainsolve ``toggle_pct``; project row toggle at every corner
+       pair. The static blocks are read after the memory blocks, where the output common mode has come
+       close to its final level (Design failures, "Static gains read while the common mode settles").
+     - gainsolve ``toggle_pct``; project row toggle at every corner (0.0084, 0.0235 and 0.0184 % at tt,
+       slow and fast in ``signoff sim`` of commit c33bfa4)
    * - N5
      - CI took 99 minutes and 744 CPU-minutes with the converter at tt only; a chunk spent 20,017 of its
        33,200 points in its 2 us start under the 0.1 ns step limit.
@@ -263,4 +265,5 @@ repairs added N6 to N10.
      - breaks the calibration while gain_solve passes
      - gainsolve runs C and D alternating, led by two alternating samples, and compares R_CD with its
        static value.
-     - gainsolve ``toggle_cd_ppm``; project row toggle_cd (at most 50 ppm) at every corner
+     - gainsolve ``toggle_cd_ppm``; project row toggle_cd (at most 50 ppm) at every corner. It misses
+       (80, 53 and 81 ppm at tt, slow and fast in ``signoff sim`` of commit c33bfa4) and is pending.

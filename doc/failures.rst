@@ -269,8 +269,8 @@ about 20,000 of a chunk's 33,000 points. Every transient deck now powers up as n
 operating point (``optran``, supplies ramped in 10 ns and held for 2 us at steps of up to 2 ns), and its
 clock starts 0.1 us into the transient that follows, so the step limit applies from the first clock on.
 At steps of up to 10 ns the operating point failed at tt in every stage deck ("Transient op failed,
-timestep too small", naming supa1 at the first point) in a clean-clone CI run of commit 739b20a, while
-slow and fast ran through. At 2 ns all 27 stage decks of that run passed their power-up (scratch reruns of
+timestep too small", naming supa1 at the first point) in a clean-clone CI run of commit 739b20a, which
+was stopped after 30 minutes for it, while slow and fast ran through. At 2 ns all 27 stage decks of that run passed their power-up (scratch reruns of
 the decks that run wrote, stopped 0.2 us into the transient).
 The supplies are steady sources, because the transient after the operating point starts at time zero
 again. A 16-sample converter chunk at slow then took 1,427 CPU-seconds against 2,414 before (scratch runs
@@ -292,16 +292,23 @@ converter holds about 2,100 devices, of which stage_logic takes 600, mdac_cal 55
 
 Static gains read while the common mode settles
 -----------------------------------------------
-In the gain bench at tt (scratch run of 2026-12-21 with both toggled runs), the output common mode of
-stages 2 and 3 started at 733 and 718 mV and fell toward vcm by a factor of about 0.63 a period. With two
-warm-up periods the static reads of A came at 637 and 618 mV, and because the gain follows the output
+In the gain bench at tt (scratch run of 2026-12-21 with both toggled runs and two warm-up periods), the
+output common mode of stages 2 and 3 started at 733 and 718 mV and fell toward vcm by a factor of about
+0.63 a period. The static reads of A came at 637 and 618 mV, and because the gain follows the output
 operating point (design review N3), the static A gains of stages 2 and 3 read about 0.04 % above their
 toggled A gains, which agreed with stage 1's within 0.012 %. The same drift moved R_CD between the early
 static blocks and the late toggled ones: a stage 1 deck with the static blocks repeated at its end read
-R_CD 39 ppm lower there, and the toggled R_CD 15 ppm below those late blocks. The stage decks now run
-eight warm-up periods. The last sample of a deck also read differently from the others, because no next
-input or S edge fell in its amplify phase (4.3 uV on D at tt), so every gain sequence ends on one more
-sample that is not read.
+R_CD 39 ppm lower there, and the toggled R_CD 15 ppm below those late blocks. The last sample of a deck
+also read differently from the others, because no next input or S edge fell in its amplify phase (4.3 uV
+on D at tt), so every gain sequence now ends on one more sample that is not read.
+
+Eight warm-up periods were not enough once the power-up ran as a transient operating point. In the
+clean-clone CI run of commit 22dfb76 the output common mode of stage 1 at tt started at 426 mV and read
+574 to 592 mV through the static blocks and 601 to 605 mV through the toggled runs. Every toggled gain
+then lay above its static value (A by 0.049 %, B by 0.071 %, C and D by 0.02 %), and toggle_pct read
+0.071 % at tt and 0.093 % at slow, where the common mode still rose 1.5 mV a period at the end of the
+deck. The gain bench now runs its memory blocks between the warm-up and the static blocks, so that the
+static and toggled reads both fall late in the deck. The slow common-mode loop itself is design review N3.
 
 Plates of the light stage load at power-up
 ------------------------------------------
@@ -313,3 +320,15 @@ still low. The first sample then pulled vcmi from 0.270 to 0.235 V, and vcmi too
 recover. The plates are now parked at refn and refp until the first sampling phase. With the load, settle
 at slow took 281 CPU-seconds against 450 with the whole stage (a pair of runs made together on
 2026-12-21), and the residues at the end of amplify agree with the whole-stage load within 0.03 mV.
+
+R_CD moves when C and D alternate
+---------------------------------
+With the static blocks read late in the deck, ``signoff sim`` of the gain bench on commit c33bfa4
+(2026-12-21) read toggle_pct 0.0084, 0.0235 and 0.0184 % at tt, slow and fast, but toggle_cd 80, 53 and
+81 ppm against 50. At tt stage 1 read G_C 1.208770 after D against 1.208885 after C (95 ppm lower) and
+G_D 1.205880 against 1.205912 (27 ppm). In the CI run of commit 22dfb76, where the static C and D reads
+came at an output common mode about 11 mV below the toggled ones, the same stage read 18.6 ppm, so the
+common-mode drift had masked most of the effect. The previous residue of a C read is nearly the same
+after D as after C (-0.1927 and -0.1932 V at L0), and C's memory is 0.0012 %, so the change is in the
+switching between the configurations, not in the residue carried over. The cause is not found yet, and
+the row is pending.

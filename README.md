@@ -20,58 +20,53 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 ## Results
 
-Every figure below is on the schematic, because no block is drawn yet. Figures marked (CI) come from the
-run of `.ci/run` on a clean clone of commit d4e8729 on 2026-12-21 (8 cores, empty HOME): 99 minutes of wall
-time and 744 CPU-minutes (the shell's `time`). That run ended SIGNOFF FAIL: every converter chunk ran to its
-end, but the convert bench then stopped on a parsing bug (it did not read ngspice's padded measure line of
-the vdda current), so convert_typical and analog_power got no value. Commit a454a1b fixes the parser; the
-figures marked (CI, post) are that run's own converter outputs read with the fixed code (scratch script,
-2026-12-21). `signoff sim signoff/adc.toml convert --corner tt` on commit a454a1b (2026-12-21, 41
-minutes on the machine alone) then printed the same figures and judged convert_typical (0.8004 LSB) and
-analog_power (1.0528 mW) met on the schematic, with 110.5 CPU-seconds a period. No whole CI run was made
-after the fix (a454a1b and the documentation commits after it).
+Every figure is on the schematic, because no block is drawn yet. They come from the run of `.ci/run` on a
+clean clone of commit 22dfb76 on 2026-12-21 (8 cores, empty HOME, 72 minutes and 490 CPU-minutes by the
+shell's `time`), except the gain bench's figures, which come from `signoff sim signoff/adc.toml gainsolve
+--corner tt,slow,fast` on commit c33bfa4, whose gain bench reads its static blocks after the memory blocks.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical: codes against an ideal quantizer, solved weights | at most 1.0 LSB rms | 0.800 LSB rms over 64 samples (CI, post); SNDR 44.1 dB | 0.968 over 16 samples (CI, post; printed only) | 0.612 over 16 samples (CI, post; printed only) | met at tt (signoff sim of a454a1b) |
-| analog_power | at most 1.2 mW | 1.053 mW (CI, post) | 0.585 mW (CI, post) | 1.708 mW (CI, post) | met at tt (signoff sim of a454a1b) |
+| convert_typical: codes against an ideal quantizer of the inputs where stage 1 samples them | at most 1.0 LSB rms | 0.612 | 0.559 | 0.433 | met (judged at tt) |
+| analog_power | at most 1.2 mW | 1.020 mW | 0.556 mW | 1.676 mW | met (judged at tt) |
 | convert: codes against the model | at most 1.0 LSB rms | no model | | | pending |
-| settling, slowest configuration | at most 0.1 % | 0.0168 % (CI) | 0.466 % (CI) | 0.0116 % (CI) | pending (slow misses; the row also needs the extracted layout) |
-| gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.104 % (CI) | 0.098 % (CI) | 0.206 % (CI) | met |
+| stage1_fit_mv (convert): stage 1 residue fitted to gain, DAC and offset | under 0.5 mV at tt | 0.091 mV | 0.178 mV | 0.060 mV | met at tt |
+| aperture_ps (convert): sampling instant before stage 1's reset control falls | printed | 450 ps | 867 ps | 328 ps | |
+| settling, slowest configuration | at most 0.1 % | 0.0165 % | 0.235 % | 0.0110 % | pending (slow misses; the row also needs the extracted layout) |
+| gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.043 % | 0.061 % | 0.059 % | met |
 | gain_solve_mismatch | at most 0.3 % | not run | | | pending |
-| memory (project row), worst configuration | at most 0.05 % | 0.0024 % (CI) | 0.0148 % (CI) | 0.0012 % (CI) | met |
-| toggle (project row), toggled S against static | at most 0.05 % | 0.043 % (CI) | 0.021 % (CI) | 0.087 % (CI) | pending (fast misses) |
-| supply_ripple, input-referred | at most 0.78 mV | 0.105 mV (CI) | 0.140 mV (CI) | 0.118 mV (CI) | met; the row also needs the extracted layout |
-| comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.8 and 30.3 mV (CI) | | | met |
-| offset_systematic (project rows), no mismatch | within 20 mV | 0.73 mV (CI) | 0.73 mV (CI) | 1.03 mV (CI) | met |
-| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 69.4 and 102.2 deg (CI) | 67.7 and 99.1 deg (CI) | 70.3 and 104.7 deg (CI) | met |
-| bias_startup | at most 5 us | 1.07 us (CI) | 0.75 us (CI) | 1.35 us (CI) | met |
-| noise_estimate (stretch, no limit) | | 277 uV rms (CI) | 239 uV rms (CI) | 316 uV rms (CI) | estimate |
+| memory (project row), worst configuration | at most 0.05 % | 0.0034 % | 0.0148 % | 0.0017 % | met |
+| toggle (project row), A and B toggled against static | at most 0.05 % | 0.0084 % | 0.0235 % | 0.0184 % | met |
+| toggle_cd (project row), R_CD toggled against static | at most 50 ppm | 80 ppm | 53 ppm | 81 ppm | pending (misses at every corner) |
+| supply_ripple, input-referred | at most 0.78 mV | 0.113 mV | 0.146 mV | 0.124 mV | met; the row also needs the extracted layout |
+| comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.8 and 30.3 mV | | | met |
+| offset_systematic (project rows), no mismatch | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | met |
+| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 69.4 and 102.2 deg | 67.7 and 99.1 deg | 70.3 and 104.7 deg | met |
+| bias_startup | at most 5 us | 1.07 us | 0.75 us | 1.35 us | met |
+| noise_estimate (stretch, no limit) | | 277 uV rms | 239 uV rms | 316 uV rms | estimate |
 | sndr, logic and flow rows | | | | | pending (not built) |
 
-CI time: 99 minutes on 8 cores against the 45 asked, with 744 CPU-minutes (run of d4e8729). CPU time of
-each bench in that run, from the operating system: convert 12,868 s at tt (the whole record: four chunks of
-2,640 to 2,698 s, the three stage benches and the delta run), 4,764 s at slow and 4,961 s at fast (one
-chunk each); gainsolve 4,382, 4,220 and 4,490 s; psrr 1,973, 1,842 and 2,083 s; settle 499, 473 and 520 s
-(tt, slow, fast). The plain decks (noise, offset, stability, startup) print no CPU time; together they are
-the remaining 26 CPU-minutes or so. The converter took 121 CPU-seconds a clock period with its 2 us start
-counted, at each corner.
+Each converter figure is over one 16-sample chunk of a coherent 64-sample record (7 cycles, 2.19 MHz,
+-0.5 dBFS), with stage 1 to 3 weights from the gains solved on transistors at that corner. `make
+sweep-convert` converts the whole record and prints the SNDR of code[9:0].
 
-The converter deck used to stop with "timestep too small" at an early clock edge. The cause was one
-Newton iterate at a clock edge that overflowed to NaN: ngspice retries a rejected step from the last
-iterate, so every retry failed down to the minimum step. The deck now limits its step to 0.1 ns, and a
-16-sample chunk ran to its end at tt, slow and fast (scratch runs of 2026-12-20, about 2,400 CPU-seconds
-each at reltol 1e-3; the same chunks at 1e-4 gave the same decisions in every stage). The circuit is
-unchanged and the cure is not proven: the iterates still overshoot at the edges and recover.
-The experiments are in the design failures notes, "Time step collapse at the clock edges"; `make
-clock-stop` runs the reduced deck of the clock generator alone, which still stops with 2 ns steps.
-Because a chunk costs about 40 CPU-minutes, CI converts the whole 64-sample record at tt, where
-convert_typical and analog_power are judged, and one 16-sample chunk at slow and fast, where
-ideal_rms_lsb is printed over those 16 samples only. The 30 CPU-seconds a period asked at slow is not
-met (about 110 with the start counted). `make sweep-convert` converts the whole record at slow and fast,
-outside CI.
+CPU time of each bench in that run, from the operating system, against the budget in the architecture's
+"Simulation budget" (CPU-minutes with the cores shared):
 
-Rows marked pending are listed with their reasons in `signoff/pending`.
+| Bench | Runs in CI now | CPU-minutes | Budget at the end |
+|---|---|---|---|
+| convert | three corners, each with delta, three static stage decks and one 16-sample chunk | 159 | 150 |
+| gainsolve | three corners; no mismatch samples yet | 212 | 250 |
+| psrr | three corners, quiet and rippled | 67 | 60 |
+| settle | three corners | 23 | 20 |
+| offset, stability, startup, noise, and the bias fault | as listed | 29 | 30 and 50 |
+| Total | | 490 (72 minutes) | 630, at most 85 minutes on 8 cores |
+
+The converter chunk took 1,264, 1,233 and 1,244 CPU-seconds at tt, slow and fast, 57, 56 and 57 a
+clock period with its power-up counted. The gain bench of commit c33bfa4 took 216 CPU-minutes over its
+three corners in `signoff sim`. No whole CI run was made on that commit or on the documentation after
+it. Rows and budgets not met are listed with their reasons in
+`signoff/pending`.
 
 ## Blocks
 
@@ -100,7 +95,7 @@ The configurations of a calibrated stage are set by k and s:
 ## Use
 
 ```
-make sim     # whole converter at typical, prints its figures
+make sim     # whole converter at typical, one 16-sample chunk, prints its figures
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
@@ -113,9 +108,9 @@ met and every part not yet built.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block; stage_cal, stage_plain, flash and adc are the parents the benches include |
+| cells/ | one SPICE subcircuit per block; stage_cal, stage_plain, flash and adc are the parents the benches include, and stage_load and stage_load_plain are the next stage's input network, which loads the stage under test in the stage benches |
 | benches/ | ngspice decks and the Python command benches |
-| radix/ | measurement code: deck generation, waveform reading, gain solve, digital correction, spectrum |
+| radix/ | measurement code: deck generation, waveform reading, aperture fit, gain solve, digital correction, spectrum |
 | signoff/ | adc.toml, the locked limits copy adc.limits.toml, and pending |
 | tests/ | unit tests, tests/faults (planted faults), tests/cases and tests/fixtures |
 | doc/ | design review table, design failures |
