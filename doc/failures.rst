@@ -321,6 +321,12 @@ recover. The plates are now parked at refn and refp until the first sampling pha
 at slow took 281 CPU-seconds against 450 with the whole stage (a pair of runs made together on
 2026-12-21), and the residues at the end of amplify agree with the whole-stage load within 0.03 mV.
 
+Settle at slow on commit 0208754 took 424 CPU-seconds over its 17 periods, about 25 a period with one
+other run on the eight cores, against the 14 asked. Replacing the load's four held-off bootstrapped input
+switches (C3 and C4) by their bare switch devices took it to 415 CPU-seconds in a run made beside it, so
+that change was not kept. What is left is the stage under test itself: stage_logic holds 200 of its 500
+devices and its twenty bootstrapped switches 180 (signoff/pending, stage_cost).
+
 R_CD moves when C and D alternate
 ---------------------------------
 With the static blocks read late in the deck, ``signoff sim`` of the gain bench on commit c33bfa4

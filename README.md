@@ -62,11 +62,11 @@ CPU time of each bench in that run, from the operating system, against the budge
 | offset, stability, startup, noise, and the bias fault | as listed | 29 | 30 and 50 |
 | Total | | 490 (72 minutes) | 630, at most 85 minutes on 8 cores |
 
-The converter chunk took 1,264, 1,233 and 1,244 CPU-seconds at tt, slow and fast, 57, 56 and 57 a
-clock period with its power-up counted. The gain bench of commit c33bfa4 took 216 CPU-minutes over its
-three corners in `signoff sim`. No whole CI run was made on that commit or on the documentation after
-it. Rows and budgets not met are listed with their reasons in
-`signoff/pending`.
+The converter chunk took 1,264, 1,233 and 1,244 CPU-seconds at tt, slow and fast, 57, 56 and 57 a clock
+period with its power-up counted. Settle at slow took 424 CPU-seconds over its 17 periods, 25 a period, in
+`signoff sim` on commit 0208754 with one other run beside it. The gain bench of commit c33bfa4 took 216
+CPU-minutes over its three corners in `signoff sim`. No whole CI run was made on that commit or on the
+documentation after it. Rows and budgets not met are listed with their reasons in `signoff/pending`.
 
 ## Blocks
 
