@@ -21,7 +21,7 @@ STEP_LIMIT = 0.2e-9
 FALLBACK_LIMIT = 0.1e-9
 # reltol of this deck alone; a chunk at the kit-wide 1e-4 gave the same decisions (same note)
 RELTOL = 1e-3
-# stage 1 residue, its digit and the opening of its summing-node switch
+# stage 1 residue and the control that opens its summing-node switch
 STAGE1 = ["v(xadc.r1p)", "v(xadc.r1n)", "v(xadc.x1.rst)"]
 
 
@@ -63,8 +63,8 @@ def run_chunk(preamble, vddd, chunk, folder):
         log = (Path(folder) / "convert.log").read_text()
         if "timestep too small" not in log.lower():
             raise
-    log2 = spice.run(deck(preamble, vddd, chunk, step_limit=FALLBACK_LIMIT), folder, "convert")
-    return log2, FALLBACK_LIMIT, spice.cpu_seconds(log)
+    retry = spice.run(deck(preamble, vddd, chunk, step_limit=FALLBACK_LIMIT), folder, "convert")
+    return retry, FALLBACK_LIMIT, spice.cpu_seconds(log)
 
 
 def periods(record=RECORD // CHUNKS):
