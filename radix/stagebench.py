@@ -256,8 +256,8 @@ def deltas(folder, header, netlist, vddd):
     return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
 
 
-# The amplifier's common-mode loop takes its output common mode from about 0.73 V toward vcm by a
-# factor of about 0.63 a period after power-up, so gains are read from the ninth sample on.
+# The amplifier's output common mode comes out of power-up far from vcm (0.43 V at tt) and its loop
+# closes the gap over tens of periods, so no sample is read before the ninth.
 WARMUP = 8
 FULL = 0.38
 STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS for _ in range(2)]
