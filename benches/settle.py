@@ -12,6 +12,8 @@ SEQUENCE = [("A", LEVELS["A"])] * stagebench.WARMUP + [(name, sign * LEVELS[name
 FIRST = stagebench.WARMUP
 # the tail is read at the end of amplify and 4 ns and 8 ns before it
 SPACING = 4e-9
+# the common mode's move over the same 8 ns
+WINDOW = 2 * SPACING
 
 
 def main():
@@ -29,7 +31,15 @@ def main():
         print(f"configuration {name}, input {level:+.2f} V: residue {final[index]:+.5f} V, "
               f"error {errors[index]:.5f} %")
     print("per configuration: " + ", ".join(f"{name} {worst[name]:.5f} %" for name in solve.CONFIGS))
+
+    moves = stagebench.common_mode_moves(table, 1, len(SEQUENCE), vddd, WINDOW)[FIRST:]
+    by_config = {}
+    for (name, _), move in zip(SEQUENCE[FIRST:], moves):
+        by_config[name] = max(by_config.get(name, 0.0), abs(float(move)))
+    print("output common mode's move over the last 8 ns of amplify: "
+          + ", ".join(f"{name} {1e3 * by_config[name]:.4f} mV" for name in solve.CONFIGS))
     print(f"error_pct = {max(worst.values()):.5f}")
+    print(f"cm_move_mv = {1e3 * figures.worst_magnitude(moves):.5f}")
     print(f"CPU seconds of this bench's simulations: {spice.bench_cpu_seconds():.0f}")
 
 

@@ -27,39 +27,42 @@ xccn zn outn cap_cmim w=11.5u l=11.5u ; matches xccp
 * common-mode sense and refresh
 * the refresh caps charge between vcm and the ib diode, so the load sources
 * carry their mirrored current when the outputs rest at vcm
-xcsp outp cmfb cap_cmim w=4.4u l=4.4u ; 30 fF, small beside the 0.6 pF load
-xcsn outn cmfb cap_cmim w=4.4u l=4.4u ; matches xcsp
-xcrp topp botp cap_cmim w=4.4u l=4.4u ; equal to xcsp, corrects half the error per cycle
-xcrn topn botn cap_cmim w=4.4u l=4.4u ; matches xcrp
+xcsp outp cmfb cap_cmim w=6.2u l=6.2u ; 60 fF, a third of the 180 fF of source gates it senses against
+xcsn outn cmfb cap_cmim w=6.2u l=6.2u ; matches xcsp
+xcrp topp botp cap_cmim w=6.2u l=6.2u ; equal to xcsp, halves the error each period
+xcrn topn botn cap_cmim w=6.2u l=6.2u ; matches xcrp
 
 * phase inverters
-* the refresh switches pass 0.4 to 0.8 V, which a lone nmos on a 1.08 V phase
+* the refresh switches pass 0.55 to 0.62 V, which a lone nmos on a 1.08 V phase
 * cannot do at slow, so they are transmission gates and their pmos halves take
 * phases inverted here on vdda
-xmi1n phi1b phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives four small gates
-xmi1p phi1b phi1 vdda vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos for equal edges
-xmi2n phi2b phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives four small gates
-xmi2p phi2b phi2 vdda vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos for equal edges
+xmi1n phi1b phi1 vss vss sg13_lv_nmos w=2u l=0.13u ; drives four 5 um gates
+xmi1p phi1b phi1 vdda vdda sg13_lv_pmos w=4u l=0.13u ; twice the nmos for equal edges
+xmi2n phi2b phi2 vss vss sg13_lv_nmos w=2u l=0.13u ; drives four 5 um gates
+xmi2p phi2b phi2 vdda vdda sg13_lv_pmos w=4u l=0.13u ; twice the nmos for equal edges
 
 * refresh switches, positive side
-xsa1n topp phi2 outp vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size, 30 fF needs no speed
-xsa1p topp phi2b outp vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos to balance injection
-xsa2n botp phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size
-xsa2p botp phi2b cmfb vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos
-xsa3n topp phi1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size
-xsa3p topp phi1b vcm vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos
-xsa4n botp phi1 ib vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size
-xsa4p botp phi1b ib vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos
+* At mid-rail at slow both halves sit near threshold, and a minimum gate is 280 kohm, which left the
+* refresh unfinished at the end of each phase and the output common mode ramping through amplify.
+* Equal nmos and pmos widths cancel most of their feedthrough into cmfb.
+xsa1n topp phi2 outp vss sg13_lv_nmos w=5u l=0.13u ; 28 kohm as a gate at mid-rail at slow
+xsa1p topp phi2b outp vdda sg13_lv_pmos w=5u l=0.13u ; equal to the nmos
+xsa2n botp phi2 cmfb vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
+xsa2p botp phi2b cmfb vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
+xsa3n topp phi1 vcm vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
+xsa3p topp phi1b vcm vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
+xsa4n botp phi1 ib vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
+xsa4p botp phi1b ib vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
 
 * refresh switches, negative side
-xsb1n topn phi2 outn vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa1n
-xsb1p topn phi2b outn vdda sg13_lv_pmos w=1u l=0.13u ; as xsa1p
-xsb2n botn phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa2n
-xsb2p botn phi2b cmfb vdda sg13_lv_pmos w=1u l=0.13u ; as xsa2p
-xsb3n topn phi1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa3n
-xsb3p topn phi1b vcm vdda sg13_lv_pmos w=1u l=0.13u ; as xsa3p
-xsb4n botn phi1 ib vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa4n
-xsb4p botn phi1b ib vdda sg13_lv_pmos w=1u l=0.13u ; as xsa4p
+xsb1n topn phi2 outn vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
+xsb1p topn phi2b outn vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
+xsb2n botn phi2 cmfb vss sg13_lv_nmos w=5u l=0.13u ; as xsa2n
+xsb2p botn phi2b cmfb vdda sg13_lv_pmos w=5u l=0.13u ; as xsa2p
+xsb3n topn phi1 vcm vss sg13_lv_nmos w=5u l=0.13u ; as xsa3n
+xsb3p topn phi1b vcm vdda sg13_lv_pmos w=5u l=0.13u ; as xsa3p
+xsb4n botn phi1 ib vss sg13_lv_nmos w=5u l=0.13u ; as xsa4n
+xsb4p botn phi1b ib vdda sg13_lv_pmos w=5u l=0.13u ; as xsa4p
 
 * reset while sampling
 * Both the outputs and the first-stage outputs are shorted. With the outputs alone shorted, the

@@ -5,9 +5,11 @@ import numpy as np
 from radix import figures, solve, spice, waves
 
 PERIOD = 50e-9
-# Power-up runs as ngspice's transient operating point (supplies ramped in 10 ns, 2 us for the bias to
-# settle), so a deck's step limit applies only from the first clock on.
-POWER_UP = "optran 0 0 0 2n 2u 10n"
+# Power-up runs as ngspice's transient operating point, so a deck's step limit applies only from the
+# first clock on. It must run 20 us, because the ladder's slowest mode is about 1.25 us (125 pF of tap
+# decoupling across its 40 kohm string) and after 2 us its taps were still 90 mV low. Steps of 20 ns
+# and more failed the operating point at slow or fast.
+POWER_UP = "optran 0 0 0 10n 20u 1u"
 START = 0.1e-6
 LEVELS = (0.16, 0.36)
 SWITCH = {"A": (0, 1), "B": (0, 0), "C": (1, 0), "D": (1, 1)}
@@ -135,9 +137,9 @@ xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {earl
 {transient(stop, 10e-9, "sequence.txt", "v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phi2e) v(dh) v(dl)")}"""
 
 
-def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
-    """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
-    earlier), decision bits."""
+def read_times(table, stage, count, vddd, period=PERIOD, back=0.0):
+    """Per sample: its sampling edge, and the end of its amplify phase (50 ps before the next stage
+    samples) less back seconds."""
     time = table["time"]
     half = vddd / 2
     own = "v(phi1e)" if stage % 2 else "v(phi2e)"
@@ -147,7 +149,23 @@ def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
     if len(edges) < count:
         raise ValueError(f"stage {stage}: {len(edges)} sampling edges for {count} samples")
     reads = waves.first_after(waves.crossings(time, table[other], half, "fall"), edges)
-    before = reads - 50e-12 - back
+    return edges, reads - 50e-12 - back
+
+
+def common_mode_moves(table, stage, count, vddd, window, period=PERIOD):
+    """Per sample: the output common mode's move over the last window seconds of amplify."""
+    time = table["time"]
+    common = (table["v(outp)"] + table["v(outn)"]) / 2
+    _, end = read_times(table, stage, count, vddd, period)
+    return waves.value_at(time, common, end) - waves.value_at(time, common, end - window)
+
+
+def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
+    """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
+    earlier), decision bits."""
+    time = table["time"]
+    half = vddd / 2
+    edges, before = read_times(table, stage, count, vddd, period, back)
     vin = waves.value_at(time, table["v(inp)"] - table["v(inn)"], edges)
     vout = waves.value_at(time, table["v(outp)"] - table["v(outn)"], before)
     high = waves.value_at(time, table["v(dh)"], before) > half

@@ -274,3 +274,29 @@ def test_load_is_the_next_stage_input_network(stage, cell):
     assert len(load[0]) - 2 == len(ports)
     # the next stage samples in this stage's amplify phase
     assert load[0][1 + ports.index("ps")] == stagebench.phases(stage)[2]
+
+
+def test_common_mode_move_reads_the_last_window_of_amplify():
+    table = synthetic(1, 4, [0.1] * 4, [0.2] * 4)
+    time = table["time"]
+    # common mode rising 1 mV/ns in the second half of every period, when stage 1 amplifies
+    local = (time - stagebench.START) % stagebench.PERIOD
+    ramp = np.where(local >= stagebench.PERIOD / 2, 1e6 * (local - stagebench.PERIOD / 2), 0.0)
+    ramp[time < stagebench.START] = 0.0
+    for sample in (0, 2):
+        ramp = np.where(np.floor((time - stagebench.START) / stagebench.PERIOD) == sample, -ramp, ramp)
+    table["v(outp)"] = table["v(outp)"] + ramp
+    table["v(outn)"] = table["v(outn)"] + ramp
+    moves = stagebench.common_mode_moves(table, 1, 4, 1.2, 8e-9)
+    assert moves == pytest.approx([-8e-3, 8e-3, -8e-3, 8e-3], abs=2e-4)
+
+
+def test_common_mode_move_fails_outside_the_record():
+    table = synthetic(1, 2, [0.1] * 2, [0.2] * 2)
+    with pytest.raises(ValueError):
+        stagebench.common_mode_moves(table, 1, 6, 1.2, 8e-9)
+    with pytest.raises(ValueError):
+        stagebench.common_mode_moves(table, 1, 2, 1.2, 1e-6)
+    del table["v(outn)"]
+    with pytest.raises(KeyError):
+        stagebench.common_mode_moves(table, 1, 2, 1.2, 8e-9)
