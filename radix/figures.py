@@ -38,13 +38,22 @@ def stage_gain(vin, vout, first, second):
     return float(gain)
 
 
-def ripple_shift(gain, quiet, rippled, first):
-    """Largest residue shift from the ripple, referred to the input through the stage gain, in volts."""
-    quiet = np.asarray(quiet, dtype=float)
-    rippled = np.asarray(rippled, dtype=float)
-    if quiet.shape != rippled.shape or len(quiet) <= first:
-        raise ValueError("records differ in length or are too short")
-    return float(np.max(np.abs(rippled[first:] - quiet[first:])) / gain)
+def ripple_peak(shifts, phases):
+    """Largest residue shift over every ripple phase, from shifts read at the given phases (radians).
+
+    A ripple at one frequency moves the held residue as c + a cos(phase) + b sin(phase), so the fitted
+    c, a and b give the peak |c| + hypot(a, b); the largest shift read is its floor."""
+    shifts = np.asarray(shifts, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if shifts.ndim != 1 or shifts.shape != phases.shape or len(shifts) < 3:
+        raise ValueError("need a shift for each of at least three phases")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(phases))):
+        raise ValueError("shifts and phases must be finite")
+    basis = np.column_stack([np.ones_like(phases), np.cos(phases), np.sin(phases)])
+    if np.linalg.matrix_rank(basis, tol=1e-6) < 3:
+        raise ValueError("the phases do not fix a sinusoid")
+    (offset, cosine, sine), *_ = np.linalg.lstsq(basis, shifts, rcond=None)
+    return float(max(abs(offset) + np.hypot(cosine, sine), np.max(np.abs(shifts))))
 
 
 def worst_magnitude(values):

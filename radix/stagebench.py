@@ -12,6 +12,7 @@ START = 0.1e-6
 LEVELS = (0.16, 0.36)
 SWITCH = {"A": (0, 1), "B": (0, 0), "C": (1, 0), "D": (1, 1)}
 STAGE_CURRENT = {1: "ib1", 2: "ib2", 3: "ib3"}
+RIPPLE_FREQUENCY = 7e6
 
 SUPPLY_TEXT = """vsupa supa 0 {{vdd}}
 vripple supa supar sin(0 {ripple:.6g} {ripple_frequency:.6g} {start:.6g})
@@ -44,7 +45,7 @@ vphi2 phi2src 0 pulse(0 {{vddd}} {late_start2:.6g} 150p 150p {late:.6g} {period:
 rphi2 phi2src phi2 50"""
 
 
-def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench"):
+def supplies(period=PERIOD, ripple=0.0, ripple_frequency=RIPPLE_FREQUENCY, clock="bench"):
     """Supplies, bench references, clocks and the shared blocks.
 
     clock="converter" gives only the bench clock and the supplies, for the whole converter, which
@@ -65,7 +66,7 @@ def supplies(period=PERIOD, ripple=0.0, ripple_frequency=7e6, clock="bench"):
                               blocks=blocks)
 
 
-def transient(stop, step_limit, file, saved, measures=""):
+def transient(stop, step_limit, file, saved, measures="", setup=""):
     """Transient analysis and the control block that writes the saved vectors.
 
     A 10 Gohm shunt on every node, far below any leakage that matters here, lets the stage decks run
@@ -73,6 +74,7 @@ def transient(stop, step_limit, file, saved, measures=""):
     KLU runs these decks 10 to 20 % faster than the default solver but breaks .noise, so it is set
     here and not for every bench."""
     after = f"{measures}\n" if measures else ""
+    before = f"{setup}\n" if setup else ""
     return f""".option rshunt=1e10 klu
 .tran 1n {stop:.6g} 0 {step_limit * 1e9:g}n
 .control
@@ -80,7 +82,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 {POWER_UP}
-run
+{before}run
 {after}wrdata {file} {saved}
 .endc
 .end
@@ -105,8 +107,12 @@ def pwl(points, edge=150e-12):
     return "pwl(" + " ".join(text) + ")"
 
 
-def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0):
-    """Stage under test with the next stage's input network as load, one (config, level) per sample."""
+SEQUENCE_VECTORS = ("v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(phi1e)", "v(phi2e)", "v(dh)", "v(dl)")
+
+
+def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0, setup="", saved=()):
+    """Stage under test with the next stage's input network as load, one (config, level) per sample;
+    setup holds control lines run before the analysis, saved more vectors to write."""
     sample_phase, early, amplify = phases(stage)
     launch = [(max(sampling_start(stage, index, period) - 0.4 * period, 0.0), config, level)
               for index, (config, level) in enumerate(sequence)]
@@ -132,12 +138,12 @@ vs ssrc 0 {swave}
 rs ssrc s 100
 xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl vdda vddd 0 stage_cal
 {load}
-{transient(stop, 10e-9, "sequence.txt", "v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phi2e) v(dh) v(dl)")}"""
+{transient(stop, 10e-9, "sequence.txt", " ".join(SEQUENCE_VECTORS + tuple(saved)), setup=setup)}"""
 
 
-def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
-    """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
-    earlier), decision bits."""
+def read_times(table, stage, count, vddd, period=PERIOD, back=0.0):
+    """Per sample: its sampling edge, and the time its residue is read, just before the next stage
+    samples (or back seconds earlier)."""
     time = table["time"]
     half = vddd / 2
     own = "v(phi1e)" if stage % 2 else "v(phi2e)"
@@ -147,7 +153,15 @@ def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
     if len(edges) < count:
         raise ValueError(f"stage {stage}: {len(edges)} sampling edges for {count} samples")
     reads = waves.first_after(waves.crossings(time, table[other], half, "fall"), edges)
-    before = reads - 50e-12 - back
+    return edges, reads - 50e-12 - back
+
+
+def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
+    """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
+    earlier), decision bits."""
+    time = table["time"]
+    half = vddd / 2
+    edges, before = read_times(table, stage, count, vddd, period, back)
     vin = waves.value_at(time, table["v(inp)"] - table["v(inn)"], edges)
     vout = waves.value_at(time, table["v(outp)"] - table["v(outn)"], before)
     high = waves.value_at(time, table["v(dh)"], before) > half

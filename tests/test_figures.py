@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -48,23 +50,42 @@ def test_settling_rejects_bad_records():
         figures.settling_errors(np.zeros((3, 5)), SEQUENCE, 1)
 
 
-def test_ripple_shift_is_input_referred():
-    vin = np.array([0.25, 0.35, -0.35, 0.35, -0.35])
+def test_stage_gain_reads_the_slope_of_one_digit():
+    vin = np.array([0.25, 0.35, -0.35])
     quiet = 1.9 * vin - 0.4 * np.sign(vin)
-    gain = figures.stage_gain(vin, quiet, 0, 1)
-    assert gain == pytest.approx(1.9)
-    rippled = quiet + np.array([0, 0.002, -0.001, 0.0005, 0])
-    assert figures.ripple_shift(gain, quiet, rippled, 1) == pytest.approx(0.002 / 1.9)
-    assert figures.ripple_shift(gain, quiet, quiet - (rippled - quiet), 1) == pytest.approx(0.002 / 1.9)
-    # the shift before the first judged sample is not counted
-    assert figures.ripple_shift(gain, quiet, quiet + np.array([0.01, 0, 0, 0, 0]), 1) == 0
-
-
-def test_ripple_shift_rejects_bad_records():
-    with pytest.raises(ValueError):
-        figures.ripple_shift(1.9, [0.3, -0.3], [0.3], 0)
+    assert figures.stage_gain(vin, quiet, 0, 1) == pytest.approx(1.9)
     with pytest.raises(ValueError):
         figures.stage_gain(np.array([0.35, -0.35]), np.array([0.265, -0.265]), 0, 1)
+
+
+def test_ripple_peak_finds_the_peak_between_the_phases_read():
+    # three phases 108 degrees apart miss the crest at 90 degrees by 54 degrees or more
+    phases = np.radians([144.0, 36.0, 288.0])
+    shifts = 0.11e-3 * np.cos(phases - np.radians(90.0)) + 0.01e-3
+    assert np.max(np.abs(shifts)) < 0.1e-3
+    assert figures.ripple_peak(shifts, phases) == pytest.approx(0.12e-3)
+    assert figures.ripple_peak(-shifts, phases) == pytest.approx(0.12e-3)
+    many = np.radians(np.arange(0.0, 360.0, 36.0))
+    assert figures.ripple_peak(0.05e-3 * np.sin(many + 1.0), many) == pytest.approx(0.05e-3)
+
+
+def test_ripple_peak_never_reads_below_a_shift_read():
+    phases = np.radians([0.0, 90.0, 180.0, 270.0])
+    shifts = np.array([0.1e-3, 0.0, -0.1e-3, 0.3e-3])
+    assert figures.ripple_peak(shifts, phases) >= 0.3e-3
+
+
+@pytest.mark.parametrize("shifts, phases", [
+    ([0.1e-3, -0.1e-3], [0.0, 1.0]),
+    ([0.1e-3, -0.1e-3, 0.0], [0.0, 1.0]),
+    ([0.1e-3, -0.1e-3, 0.0], [0.0, 0.0, 0.0]),
+    ([0.1e-3, -0.1e-3, 0.0], [0.0, math.pi, 2 * math.pi]),
+    ([0.1e-3, float("nan"), 0.0], [0.0, 1.0, 2.0]),
+    ([], []),
+])
+def test_ripple_peak_fails_on_short_garbled_or_degenerate_reads(shifts, phases):
+    with pytest.raises(ValueError):
+        figures.ripple_peak(shifts, phases)
 
 
 def test_worst_magnitude_in_both_orders():

@@ -274,3 +274,22 @@ def test_load_is_the_next_stage_input_network(stage, cell):
     assert len(load[0]) - 2 == len(ports)
     # the next stage samples in this stage's amplify phase
     assert load[0][1 + ports.index("ps")] == stagebench.phases(stage)[2]
+
+
+def test_sequence_deck_sets_up_before_the_run_and_writes_the_extra_vectors():
+    deck = stagebench.sequence_deck("* nothing", 1, [("A", 0.16)], 1.2, setup="alter @n.x.n1[delvto] = 0.001",
+                                    saved=("v(xdut.sump)",))
+    lines = deck.splitlines()
+    assert lines.index("alter @n.x.n1[delvto] = 0.001") == lines.index("run") - 1
+    written = next(line for line in lines if line.startswith("wrdata")).split()
+    assert written[2:] == list(stagebench.SEQUENCE_VECTORS) + ["v(xdut.sump)"]
+    plain = stagebench.sequence_deck("* nothing", 1, [("A", 0.16)], 1.2).splitlines()
+    assert plain[plain.index("run") - 1].startswith("optran")
+
+
+def test_read_times_fall_before_the_next_stage_samples():
+    table = synthetic(1, 4, [0.1] * 4, [0.0] * 4)
+    edges, reads = stagebench.read_times(table, 1, 4, 1.2)
+    assert len(edges) == len(reads) == 4
+    # stage 1 samples on phi1e's fall and its residue is read just before phi2e falls, half a period on
+    assert reads - edges == pytest.approx(np.full(4, stagebench.PERIOD / 2 - 50e-12), abs=0.2e-9)
