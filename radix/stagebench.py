@@ -5,11 +5,10 @@ import numpy as np
 from radix import figures, solve, spice, waves
 
 PERIOD = 50e-9
-# Power-up runs as ngspice's transient operating point, so a deck's step limit applies only from the
-# first clock on. It must run 20 us, because the ladder's slowest mode is about 1.25 us (125 pF of tap
-# decoupling across its 40 kohm string) and after 2 us its taps were still 90 mV low. Steps of 20 ns
-# and more failed the operating point at slow or fast.
-POWER_UP = "optran 0 0 0 10n 20u 1u"
+# Power-up runs as ngspice's transient operating point (supplies ramped in 10 ns, 2 us for the bias to
+# settle), so a deck's step limit applies only from the first clock on. Steps of 10 ns and more failed
+# that operating point at tt.
+POWER_UP = "optran 0 0 0 2n 2u 10n"
 START = 0.1e-6
 LEVELS = (0.16, 0.36)
 SWITCH = {"A": (0, 1), "B": (0, 0), "C": (1, 0), "D": (1, 1)}
@@ -33,6 +32,24 @@ BLOCKS_TEXT = """
 xbias vdda 0 ib1 ib2 ib3 ib4 ib5 ib6 vcmi bias
 xladder refp refn vcm t50 t55 t65 t70 0 ladder"""
 
+# The ladder's slowest mode is about 1.25 us (125 pF of tap decoupling across its 40 kohm string), so
+# after the 2 us power-up its taps were still 90 mV low and crept up through every deck. The taps are
+# held at their own dc values through the power-up and released 90 ns before the first clock.
+TAPS = {"t50": 0.25, "t55": 0.375, "vcm": 0.5, "t65": 0.625, "t70": 0.75}
+PRESET_TEXT = """
+vpreset preset 0 pulse(1 0 10n 1n 1n 1 2)
+.model presetswitch sw vt=0.5 vh=0.1 ron=10 roff=1e15"""
+
+
+def tap_preset(prefix):
+    """Switches that hold the ladder's taps (nets prefix + name) through the power-up."""
+    lines = [PRESET_TEXT]
+    for name, fraction in TAPS.items():
+        lines.append(f"bpreset{name} preset{name} 0 v = v(refn) + {fraction:g} * (v(refp) - v(refn))")
+        lines.append(f"spreset{name} {prefix}{name} preset{name} preset 0 presetswitch")
+    return "\n".join(lines)
+
+
 CLOCK_TEXT = """vclk clksrc 0 pulse(0 {{vddd}} {start:.6g} 150p 150p {high:.6g} {period:.6g})
 rclk clksrc clk 100"""
 
@@ -53,9 +70,9 @@ def supplies(period=PERIOD, ripple=0.0, ripple_frequency=RIPPLE_FREQUENCY, clock
     clock="converter" gives only the bench clock and the supplies, for the whole converter, which
     holds its own clock generator, bias and ladder; "bench" feeds the four phases from bench
     sources with clkgen's timing, which spares the stage benches its edges."""
-    blocks = BLOCKS_TEXT
+    blocks = BLOCKS_TEXT + tap_preset("")
     if clock == "converter":
-        blocks = ""
+        blocks = tap_preset("xadc.")
         clocks = CLOCK_TEXT.format(start=START, high=period / 2 - 0.15e-9, period=period)
     elif clock == "bench":
         late = period / 2 - 1.4e-9

@@ -77,6 +77,6 @@ def test_converter_deck_sets_its_step_limit_and_tolerance_after_the_header():
     assert deck.index(".include header.spice") < deck.index(".option reltol=0.001") < deck.index(".tran")
     assert ".tran 1n 1.2e-06 0 0.2n" in deck
     # power-up runs before the step limit applies, with steady supplies
-    assert deck.index("optran 0 0 0 10n 20u 1u") < deck.index("\nrun")
+    assert deck.index("optran 0 0 0 2n 2u 10n") < deck.index("\nrun")
     assert "vsupa supa 0 {vdd}" in deck and "pwl" not in deck
     assert ".option reltol=0.0001" in converter.deck("* x", 1.2, reltol=1e-4)
