@@ -8,8 +8,11 @@ from radix import figures, solve, spice, stagebench, waves  # noqa: E402
 
 # residues of at least half scale, both signs, in every configuration
 LEVELS = {"A": 0.35, "B": 0.35, "C": 0.15, "D": 0.15}
-SEQUENCE = [("A", LEVELS["A"])] * stagebench.WARMUP + [(name, sign * LEVELS[name]) for name in solve.CONFIGS for sign in (1, -1)]
+READ = [("A", LEVELS["A"])] * stagebench.WARMUP + [(name, sign * LEVELS[name]) for name in solve.CONFIGS for sign in (1, -1)]
 FIRST = stagebench.WARMUP
+# a closing sample launches the next input and configuration in the last read's amplify phase, as every
+# other read has
+SEQUENCE = READ + [("A", LEVELS["A"])]
 # the tail is read at the end of amplify and 4 ns and 8 ns before it
 SPACING = 4e-9
 # the common mode's move over the same 8 ns
@@ -22,19 +25,19 @@ def main():
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
     spice.run(stagebench.sequence_deck(preamble, 1, SEQUENCE, vddd), folder, "settle")
     table = waves.read_wrdata(folder / "sequence.txt")
-    tails = [stagebench.residues(table, 1, len(SEQUENCE), vddd, back=back)[1]
+    tails = [stagebench.residues(table, 1, len(SEQUENCE), vddd, back=back)[1][:len(READ)]
              for back in (2 * SPACING, SPACING, 0.0)]
 
-    final, errors, worst = figures.settling_errors(tails, SEQUENCE, FIRST)
-    for index in range(FIRST, len(SEQUENCE)):
-        name, level = SEQUENCE[index]
+    final, errors, worst = figures.settling_errors(tails, READ, FIRST)
+    for index in range(FIRST, len(READ)):
+        name, level = READ[index]
         print(f"configuration {name}, input {level:+.2f} V: residue {final[index]:+.5f} V, "
               f"error {errors[index]:.5f} %")
     print("per configuration: " + ", ".join(f"{name} {worst[name]:.5f} %" for name in solve.CONFIGS))
 
-    moves = stagebench.common_mode_moves(table, 1, len(SEQUENCE), vddd, WINDOW)[FIRST:]
+    moves = stagebench.common_mode_moves(table, 1, len(SEQUENCE), vddd, WINDOW)[FIRST:len(READ)]
     by_config = {}
-    for (name, _), move in zip(SEQUENCE[FIRST:], moves):
+    for (name, _), move in zip(READ[FIRST:], moves):
         by_config[name] = max(by_config.get(name, 0.0), abs(float(move)))
     print("output common mode's move over the last 8 ns of amplify: "
           + ", ".join(f"{name} {1e3 * by_config[name]:.4f} mV" for name in solve.CONFIGS))

@@ -338,3 +338,66 @@ common-mode drift had masked most of the effect. The previous residue of a C rea
 after D as after C (-0.1927 and -0.1932 V at L0), and C's memory is 0.0012 %, so the change is in the
 switching between the configurations, not in the residue carried over. The cause is not found yet, and
 the row is pending.
+
+Ladder taps at power-up
+-----------------------
+The transient operating point ends after 2 us, but the ladder's slowest mode is about 1.25 us (125 pF of
+tap decoupling across its 40 kohm string). Every deck therefore began with its taps about 15 % low (vcm
+0.504 V, t55 0.465 V and t65 0.565 V at slow, in a settle deck of 2026-12-21 with the taps saved), and
+they rose with that time constant through the whole deck, vcm by 54 mV over its 17 periods. The
+amplifier's output common mode follows vcm through its refresh capacitors, so this was most of the drift
+over periods that design review N3 describes, and the comparator thresholds were tens of millivolts off in
+the first samples. A 20 us operating point settles the taps, but it failed at steps of 10 ns (tt) and
+20 ns (fast), and at 2 ns it cost about 150 CPU-seconds a deck. The benches now hold the five taps at their
+dc values with switches that open 90 ns before the first clock, and the operating point keeps its 2 ns
+steps over 2 us.
+
+Refresh switches of the common-mode loop
+----------------------------------------
+With the taps settled, stage 1's output common mode at slow still moved 3 to 4 mV over the last 8 ns of
+amplify. The refresh switches were minimum transmission gates, and at mid-rail at slow both halves sit
+near threshold, 280 kohm against 28 kohm for 5 um gates (a dc sweep at slow). With the refresh top plate
+saved, it was still 50 mV short of vcm at the end of the sampling phase. Wider gates fixed the refresh,
+but the loop still ramped through amplify, and the steps below were tried in scratch settle decks at slow
+on 2026-12-21 (common-mode move over the last 8 ns, worst settling error):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sense, refresh and switches
+     - Move
+     - Settling
+   * - 30 fF, 30 fF, minimum gates (before)
+     - 3 to 4.6 mV
+     - 0.29 % (D)
+   * - 30 fF, 30 fF, 5 um nmos and 10 um pmos
+     - 0.5 to 1.2 mV
+     - 0.11 % (C)
+   * - 30 fF, 60 fF, 5 um and 10 um
+     - 0.25 to 0.6 mV
+     - 0.30 % (C)
+   * - 60 fF, 60 fF, 5 um and 5 um (kept)
+     - 0.04 to 0.22 mV
+     - 0.11 % (D)
+   * - 90 fF, 90 fF, 5 um and 5 um
+     - 0.01 to 0.34 mV
+     - 0.58 % (D)
+   * - 120 fF, 60 fF, 5 um and 5 um
+     - 0.02 to 0.17 mV
+     - 0.26 % (D)
+
+With the pmos halves twice as wide as the nmos, their edges fed enough charge into cmfb that the common
+mode stepped 30 mV between the sampling and the amplify phase. Equal halves cancel most of it. The kept
+cell reads a move of 0.054, 0.229 and 0.044 mV at tt, slow and fast (``signoff sim`` of settle on commit
+51fd521), so the 0.2 mV budget of design review N9 is still missed at slow, in configurations C and D.
+What is left at slow is a tail of about 3 ns in the common mode after a 50 mV kick at the start of amplify,
+and the differential residue follows it, because the amplifier's gain moves with its output operating
+point. Larger sense capacitors shorten the tail but raise the settling error of D.
+
+Last sample of the settle deck
+------------------------------
+After the common-mode change, settle at fast read 0.761 % on its last sample (D at -0.15 V), whose tail
+fell a steady 8.5 uV/ns over the last 8 ns, which the three-point extrapolation took for a slow pole. No
+next input or configuration was launched in that sample's amplify phase, as in the gain bench before it
+gained its closing sample. With one more sample after it, the same read is 0.0005 % and the worst at fast
+is 0.0126 % (``signoff sim`` of settle at fast, 2026-12-21).

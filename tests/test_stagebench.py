@@ -319,3 +319,17 @@ def test_read_times_fall_before_the_next_stage_samples():
     assert len(edges) == len(reads) == 4
     # stage 1 samples on phi1e's fall and its residue is read just before phi2e falls, half a period on
     assert reads - edges == pytest.approx(np.full(4, stagebench.PERIOD / 2 - 50e-12), abs=0.2e-9)
+
+
+def test_ladder_taps_are_held_through_the_power_up_only():
+    bench = stagebench.supplies().splitlines()
+    whole = stagebench.supplies(clock="converter").splitlines()
+    for name, fraction in stagebench.TAPS.items():
+        assert f"spreset{name} {name} preset{name} preset 0 presetswitch" in bench
+        assert f"spreset{name} xadc.{name} preset{name} preset 0 presetswitch" in whole
+        assert f"bpreset{name} preset{name} 0 v = v(refn) + {fraction:g} * (v(refp) - v(refn))" in bench
+    assert stagebench.TAPS["vcm"] == 0.5 and stagebench.TAPS["t65"] - stagebench.TAPS["t55"] == 0.25
+    # released well before the first clock edge
+    control = next(line for line in bench if line.startswith("vpreset")).split("(")[1].split()
+    assert float(control[0]) == 1 and float(control[1]) == 0
+    assert float(control[2].rstrip("n")) * 1e-9 + 2e-9 < stagebench.START / 2
