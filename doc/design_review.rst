@@ -47,8 +47,10 @@ Where that test comes with a part not built yet, the row says so, and the part i
    * - R5
      - If B only just settles to 0.1 %, C and D settle to 2.5e-4 and 5.4e-4 and bias R_CD.
      - breaks gain_solve at slow
-     - Every configuration is to settle to 2e-4 at slow in the 23 ns window.
-     - settle bench, printing every configuration's error
+     - Every configuration is to settle to 2e-4 in the 23 ns window, held at every corner as the project
+       row settling_every_configuration.
+     - settle bench, printing every configuration's error (0.024 %, 0.110 % and 0.013 % at tt, slow and
+       fast, pending)
    * - R6
      - k and s launched from one clock edge change inside a sample of one parity.
      - breaks sndr in silicon
@@ -221,8 +223,14 @@ repairs added N6 to N10.
      - At slow the output common mode of ota_cal is still rising at the end of amplify, and each residue
        drifts with it (settle reads 0.466 % in D).
      - breaks settling at slow; biases R_CD at slow
-     - A common-mode loop that settles in the first half of amplify at slow. Not built yet.
-     - settle at every corner; settling stays in ``signoff/pending``
+     - Two causes were found. The benches started with the ladder taps 90 mV low, and vcm crept up through
+       every deck, so the taps are now held through the power-up. The refresh switches were 280 kohm at
+       mid-rail at slow, so they are 5 um transmission gates with equal halves, and the sense and refresh
+       capacitors are 60 fF (Design failures, "Ladder taps at power-up" and "Refresh switches of the
+       common-mode loop").
+     - settle at every corner prints ``cm_move_mv`` and every configuration's error; stability prints
+       the common-mode loop's margin. Slow still misses (0.11 % in D), and settling stays in
+       ``signoff/pending``
    * - N4
      - The toggled-S run started after a D sample, so A's toggled gain mixed a D-to-A change into
        toggle_pct.
@@ -257,8 +265,9 @@ repairs added N6 to N10.
    * - N9
      - A 2 mV common-mode move over the second half of amplify uses the whole 2e-4 settling allowance.
      - breaks 2e-4 settling at slow
-     - Budget of 0.2 mV over the last 8 ns of amplify at slow. Not built yet.
-     - settle is to print ``cm_move_mv`` at every corner (pending with N3)
+     - Budget of 0.2 mV over the last 8 ns of amplify, held at every corner as the project row
+       common_mode_move.
+     - settle ``cm_move_mv``: 0.054, 0.229 and 0.044 mV at tt, slow and fast; slow misses and is pending
    * - N10
      - No run alternated C with D as the engine does at K = 1, and the solved gain moves 8.2 times
        R_CD's error.
