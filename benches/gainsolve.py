@@ -9,18 +9,18 @@ from radix import figures, solve, spice, stagebench  # noqa: E402
 
 
 def main():
-    if os.environ.get("SIGNOFF_SEED") and not os.environ.get("RADIX_SWEEP"):
-        # three stage benches a sample, about 60 CPU-minutes, do not fit CI ten times over
-        print("gainsolve: mismatch samples are not run in this bench; see signoff/pending")
-        sys.exit(1)
+    # A mismatch sample runs the static sequence only, each level read once (stagebench.ONCE); the
+    # memory blocks and the toggled runs belong to the corners. RADIX_SWEEP runs the whole bench.
+    sample = bool(os.environ.get("SIGNOFF_SEED")) and not os.environ.get("RADIX_SWEEP")
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
 
     delta = stagebench.deltas(folder / "delta", header, netlist, vddd)
     print("delta_k (unit capacitors): " + ", ".join(f"{name} {delta[name]:.4f}" for name in solve.CONFIGS))
+    measure = stagebench.measure_stage_once if sample else stagebench.measure_stage
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}",
-                                   header, netlist, delta, vddd) for stage in (1, 2, 3)}
+        jobs = {stage: pool.submit(measure, stage, folder / f"stage{stage}", header, netlist, delta, vddd)
+                for stage in (1, 2, 3)}
         stages = {stage: job.result() for stage, job in jobs.items()}
 
     for stage, found in stages.items():
@@ -30,6 +30,11 @@ def main():
               f"A {found['solution'].amplifier_gain:.2f}, x {found['solution'].parasitic:.3f}")
         print(f"stage {stage}: solved {found['solution'].gain:.6f}, direct {found['direct']:.6f}, "
               f"error {found['error_pct']:+.4f} %")
+        if sample:
+            first, last = found["common_mode"]
+            print(f"stage {stage}: output common mode {1e3 * first:.1f} mV at the first read, "
+                  f"{1e3 * last:.1f} mV at the last")
+            continue
         toggled = ", ".join(f"{name} {found['toggled'][name]:.6f}" for name in solve.CONFIGS)
         print(f"stage {stage}: toggled gains {toggled}, A and B at most {found['toggle_pct']:.4f} % from static")
         print(f"stage {stage}: R_CD toggled {found['ratio_cd_toggled']:.7f} against static {found['ratio_cd']:.7f}, "
@@ -37,9 +42,10 @@ def main():
         memory = ", ".join(f"{name} {100 * found['memory'][name]:+.4f}" for name in solve.CONFIGS)
         print(f"stage {stage}: memory (% of the previous residue) {memory}")
     print(f"error_pct = {figures.worst_magnitude(found['error_pct'] for found in stages.values()):.5f}")
-    print(f"memory_pct = {100 * figures.worst_magnitude(value for found in stages.values() for value in found['memory'].values()):.5f}")
-    print(f"toggle_pct = {figures.worst_magnitude(found['toggle_pct'] for found in stages.values()):.5f}")
-    print(f"toggle_cd_ppm = {figures.worst_magnitude(found['toggle_cd_ppm'] for found in stages.values()):.3f}")
+    if not sample:
+        print(f"memory_pct = {100 * figures.worst_magnitude(value for found in stages.values() for value in found['memory'].values()):.5f}")
+        print(f"toggle_pct = {figures.worst_magnitude(found['toggle_pct'] for found in stages.values()):.5f}")
+        print(f"toggle_cd_ppm = {figures.worst_magnitude(found['toggle_cd_ppm'] for found in stages.values()):.3f}")
     print(f"CPU seconds of this bench's simulations: {spice.bench_cpu_seconds():.0f}")
 
 

@@ -135,9 +135,9 @@ xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {earl
 {transient(stop, 10e-9, "sequence.txt", "v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phi2e) v(dh) v(dl)")}"""
 
 
-def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
-    """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
-    earlier), decision bits."""
+def read_times(table, stage, count, vddd, period=PERIOD, back=0.0):
+    """Per sample: its sampling edge, and the instant its residue is read, just before the next stage
+    samples (or back seconds earlier)."""
     time = table["time"]
     half = vddd / 2
     own = "v(phi1e)" if stage % 2 else "v(phi2e)"
@@ -147,7 +147,15 @@ def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
     if len(edges) < count:
         raise ValueError(f"stage {stage}: {len(edges)} sampling edges for {count} samples")
     reads = waves.first_after(waves.crossings(time, table[other], half, "fall"), edges)
-    before = reads - 50e-12 - back
+    return edges, reads - 50e-12 - back
+
+
+def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
+    """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
+    earlier), decision bits."""
+    time = table["time"]
+    half = vddd / 2
+    edges, before = read_times(table, stage, count, vddd, period, back)
     vin = waves.value_at(time, table["v(inp)"] - table["v(inn)"], edges)
     vout = waves.value_at(time, table["v(outp)"] - table["v(outn)"], before)
     high = waves.value_at(time, table["v(dh)"], before) > half
@@ -173,6 +181,30 @@ def gains(vin, vout, high, low, sequence, first):
         found[config] = (vout[reads[1]] - vout[reads[0]]) / (vin[reads[1]] - vin[reads[0]])
     if len(found) * 4 != len(sequence) - first:
         raise ValueError("a configuration is measured twice or a block is incomplete")
+    return found
+
+
+def single_gains(vin, vout, high, low, sequence, first):
+    """Gain of each configuration from one pair (c, L) (c, L') per configuration, L and L' different,
+    every sample from first on read; every configuration once, and every read must give digit +1."""
+    count = len(sequence) - first
+    if count != 2 * len(solve.CONFIGS) or min(len(vin), len(vout), len(high), len(low)) < len(sequence):
+        raise ValueError(f"{count} samples from {first} and a record of {min(len(vin), len(vout))}, "
+                         f"for one pair of each of {len(solve.CONFIGS)} configurations")
+    found = {}
+    for index in range(first, len(sequence), 2):
+        (config, level), (config2, level2) = sequence[index:index + 2]
+        if config != config2 or level == level2 or config in found or config not in solve.CONFIGS:
+            raise ValueError(f"samples {index} and {index + 1} are not one configuration at two levels, "
+                             "each configuration once")
+        if not all(high[read] and low[read] for read in (index, index + 1)):
+            raise ValueError(f"configuration {config}: a comparator did not give +1 at the test levels")
+        step = vin[index + 1] - vin[index]
+        if not abs(step) > 0.05:
+            raise ValueError(f"configuration {config}: the input moved {step:.4g} V between its reads")
+        found[config] = float((vout[index + 1] - vout[index]) / step)
+    if not all(np.isfinite(list(found.values()))):
+        raise ValueError("single-read gains are not finite")
     return found
 
 
@@ -278,6 +310,32 @@ TOGGLED_RUN = len(toggled_run("A", "B"))
 TOGGLED = toggled_run("A", "B") + toggled_run("C", "D") + [("C", LEVELS[1])]
 
 
+# A mismatch sample runs the static sequence only, each configuration at each level once: with memory
+# under 5e-5 at tt it needs no repeats (architecture, "Simulation budget"). A read then carries
+# m_c * (residue before it), with m_c the configuration's memory, so a gain carries m_c times the change
+# of the previous residue between its two reads over the change of its own residue (0.40 V in A and B,
+# 0.25 V in C and D; ideal residues at digit +1 are -0.08 and +0.32 V in A and B, -0.20 and +0.05 V in C
+# and D). The order below, after a warm-up in (A, L0), makes that change nearly zero where it can:
+#   A L0, A L1   both reads follow (A, L0): the memory cancels exactly;
+#   B L1, B L0   they follow (A, L1) and (B, L1), whose residues differ only by G_A - G_B: cancels;
+#   C L1, C L0   they follow (B, L0) at -0.08 V and (C, L1) at +0.05 V: G_C carries -0.52 m_C, against
+#                +m_c in every gain of the repeated blocks; with C's memory at 0.0012 % at tt that is
+#                6 ppm of R_CD and 0.005 % of the solved gain;
+#   D L0, D L1   they follow (C, L0) and (D, L0), both at -0.20 V: cancels.
+# Five of the eight reads follow their own configuration, the most that eight samples allow, and C never
+# follows D (at tt stage 1's G_C read 95 ppm lower after D than after C; signoff/pending, toggle_cd). A
+# gain that drifts with the output common mode moves each read in proportion to its residue, so the L0
+# reads of C and D, which carry their larger residue, are neighbours, and C and D come last, where the
+# common mode has drifted least, because the solved gain moves 8.2 times R_CD. The closing sample repeats
+# (D, L0), so that D's last read, like its first, sees only an input step launched in its amplify phase.
+# What the order cannot take out is the common mode itself: after eight warm-up periods it reads 12 to 22
+# mV below where the repeated blocks read it at tt (Design failures, "Mismatch samples read once while the
+# common mode settles").
+ONCE = [("A", LEVELS[0]), ("A", LEVELS[1]), ("B", LEVELS[1]), ("B", LEVELS[0]),
+        ("C", LEVELS[1]), ("C", LEVELS[0]), ("D", LEVELS[0]), ("D", LEVELS[1])]
+ONCE_CLOSE = ("D", LEVELS[0])
+
+
 def toggled_pair(vin, vout, high, low, sequence, base):
     """Gains of both configurations of the toggled run that starts at sample base."""
     run = sequence[base:base + TOGGLED_RUN]
@@ -310,6 +368,21 @@ def toggle_errors(static, toggled):
     return worst_pct, cd_ppm, ratio
 
 
+def solved(measured, delta):
+    """Ratios, the solve, and the solved gain against the directly measured gain of A."""
+    ratio_ab = measured["A"] / measured["B"]
+    ratio_cd = measured["C"] / measured["D"]
+    solution = solve.solve(ratio_ab, ratio_cd, delta)
+    return {
+        "gains": measured,
+        "ratio_ab": ratio_ab,
+        "ratio_cd": ratio_cd,
+        "solution": solution,
+        "direct": measured["A"],
+        "error_pct": 100 * (solution.gain - measured["A"]) / measured["A"],
+    }
+
+
 def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     """Solve the gain of one calibrated stage from its four configurations on transistors; with extra,
     also the memory and the toggled runs of A with B and of C with D."""
@@ -325,17 +398,7 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     start = WARMUP + len(lead)
     end = start + len(STATIC)
     measured = gains(vin[:end], vout[:end], high, low, sequence[:end], start)
-    ratio_ab = measured["A"] / measured["B"]
-    ratio_cd = measured["C"] / measured["D"]
-    solution = solve.solve(ratio_ab, ratio_cd, delta)
-    found = {
-        "gains": measured,
-        "ratio_ab": ratio_ab,
-        "ratio_cd": ratio_cd,
-        "solution": solution,
-        "direct": measured["A"],
-        "error_pct": 100 * (solution.gain - measured["A"]) / measured["A"],
-    }
+    found = solved(measured, delta)
     if extra:
         found["memory"] = memory(vin[:start], vout[:start], sequence[:start], WARMUP, measured)
         toggled = {}
@@ -343,4 +406,21 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
             toggled.update(toggled_pair(vin, vout, high, low, sequence, base))
         found["toggled"] = toggled
         found["toggle_pct"], found["toggle_cd_ppm"], found["ratio_cd_toggled"] = toggle_errors(measured, toggled)
+    return found
+
+
+def measure_stage_once(stage, folder, header, netlist, delta, vddd):
+    """Solve the gain of one calibrated stage from the static sequence with each level read once, for a
+    mismatch sample; also the output common mode at the first and last read."""
+    sequence = [STATIC[0]] * WARMUP + ONCE + [ONCE_CLOSE]
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
+    spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
+    table = waves.read_wrdata(folder / "sequence.txt")
+    vin, vout, high, low = residues(table, stage, len(sequence), vddd)
+    end = WARMUP + len(ONCE)
+    found = solved(single_gains(vin, vout, high, low, sequence[:end], WARMUP), delta)
+    _, before = read_times(table, stage, len(sequence), vddd)
+    middle = (table["v(outp)"] + table["v(outn)"]) / 2
+    mode = waves.value_at(table["time"], middle, before[[WARMUP, end - 1]])
+    found["common_mode"] = (float(mode[0]), float(mode[1]))
     return found

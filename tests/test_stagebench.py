@@ -274,3 +274,185 @@ def test_load_is_the_next_stage_input_network(stage, cell):
     assert len(load[0]) - 2 == len(ports)
     # the next stage samples in this stage's amplify phase
     assert load[0][1 + ports.index("ps")] == stagebench.phases(stage)[2]
+
+
+ONCE_GAIN = {"A": 1.95, "B": 1.90, "C": 1.23, "D": 1.22}
+
+
+def once_record(leak=None, offset=None):
+    """Warm-up, the single-read sequence and its closing sample, with ideal residues at digit +1, an
+    offset per configuration and a known share of the previous residue in each."""
+    leak = leak or {}
+    offset = offset or {}
+    sequence = [stagebench.STATIC[0]] * stagebench.WARMUP + stagebench.ONCE + [stagebench.ONCE_CLOSE]
+    vin, vout = [], []
+    previous = 0.0
+    for config, level in sequence:
+        residue = ONCE_GAIN[config] * level - 0.4 + offset.get(config, 0.0) + leak.get(config, 0.0) * previous
+        vin.append(level)
+        vout.append(residue)
+        previous = residue
+    ones = np.ones(len(sequence), dtype=bool)
+    return sequence, np.array(vin), np.array(vout), ones
+
+
+def test_once_reads_each_configuration_at_both_levels_once():
+    assert sorted(stagebench.ONCE) == sorted((config, level) for config in solve.CONFIGS
+                                             for level in stagebench.LEVELS)
+    sequence = [stagebench.STATIC[0]] * stagebench.WARMUP + stagebench.ONCE + [stagebench.ONCE_CLOSE]
+    reads = range(stagebench.WARMUP, stagebench.WARMUP + len(stagebench.ONCE))
+    after = [(sequence[read - 1][0], sequence[read][0]) for read in reads]
+    # the first read follows the warm-up in its own configuration and level, and only the first read of
+    # B, C and D follows another configuration; C never follows D
+    assert sequence[stagebench.WARMUP - 1] == sequence[stagebench.WARMUP]
+    assert [previous == config for previous, config in after] == [True, True] + [False, True] * 3
+    assert ("D", "C") not in after
+    # the L0 reads of C and D, which carry C and D's larger residue, are neighbours
+    low = [read for read in reads if sequence[read][0] in "CD" and sequence[read][1] == stagebench.LEVELS[0]]
+    assert low[1] - low[0] == 1
+
+
+def test_single_gains_known_answer():
+    sequence, vin, vout, ones = once_record(offset={"A": 0.01, "B": -0.02, "C": 0.003, "D": 0.0})
+    end = stagebench.WARMUP + len(stagebench.ONCE)
+    found = stagebench.single_gains(vin, vout, ones, ones, sequence[:end], stagebench.WARMUP)
+    assert found == pytest.approx(ONCE_GAIN, abs=1e-12)
+
+
+def test_single_gains_memory_left_in_each_gain():
+    # what the order's comment claims: memory cancels in A, B and D, and G_C keeps about -0.52 of its own
+    leak = {name: 1e-3 for name in "ABCD"}
+    sequence, vin, vout, ones = once_record(leak=leak)
+    end = stagebench.WARMUP + len(stagebench.ONCE)
+    found = stagebench.single_gains(vin, vout, ones, ones, sequence[:end], stagebench.WARMUP)
+    moved = {name: found[name] / ONCE_GAIN[name] - 1 for name in "ABCD"}
+    assert abs(moved["A"]) < 1e-8
+    assert abs(moved["B"]) < 0.05 * leak["B"]
+    assert abs(moved["D"]) < 0.05 * leak["D"]
+    assert moved["C"] == pytest.approx(-0.52 * leak["C"], rel=0.1)
+
+
+@pytest.mark.parametrize("garble", ["config twice", "mixed pair", "level twice", "short", "long", "record"])
+def test_single_gains_fail_on_a_garbled_or_incomplete_sequence(garble):
+    sequence, vin, vout, ones = once_record()
+    first, end = stagebench.WARMUP, stagebench.WARMUP + len(stagebench.ONCE)
+    sequence = sequence[:end]
+    if garble == "config twice":
+        sequence[first + 2:first + 4] = [("A", level) for _, level in sequence[first + 2:first + 4]]
+    elif garble == "mixed pair":
+        sequence[first + 4], sequence[first + 6] = sequence[first + 6], sequence[first + 4]
+    elif garble == "level twice":
+        sequence[first + 1] = sequence[first]
+    elif garble == "short":
+        sequence = sequence[:-2]
+    elif garble == "long":
+        sequence = sequence + [stagebench.ONCE_CLOSE]
+    elif garble == "record":
+        vin, vout = vin[:end - 1], vout[:end - 1]
+    with pytest.raises(ValueError):
+        stagebench.single_gains(vin, vout, ones, ones, sequence, first)
+
+
+def test_single_gains_fail_on_a_flat_input():
+    sequence, vin, vout, ones = once_record()
+    end = stagebench.WARMUP + len(stagebench.ONCE)
+    vin[stagebench.WARMUP + 1] = vin[stagebench.WARMUP]
+    with pytest.raises(ValueError):
+        stagebench.single_gains(vin, vout, ones, ones, sequence[:end], stagebench.WARMUP)
+
+
+@pytest.mark.parametrize("side", ["high", "low"])
+def test_single_gains_need_plus_one_at_every_read(side):
+    sequence, vin, vout, ones = once_record()
+    end = stagebench.WARMUP + len(stagebench.ONCE)
+    for read in range(stagebench.WARMUP, end):
+        bits = ones.copy()
+        bits[read] = False
+        high, low = (bits, ones) if side == "high" else (ones, bits)
+        with pytest.raises(ValueError):
+            stagebench.single_gains(vin, vout, high, low, sequence[:end], stagebench.WARMUP)
+    # decisions outside the reads are not looked at
+    bits = ones.copy()
+    bits[:stagebench.WARMUP] = False
+    assert stagebench.single_gains(vin, vout, bits, bits, sequence[:end], stagebench.WARMUP)
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_measure_stage_once_solves_from_single_reads(monkeypatch, tmp_path, stage):
+    delta = {"A": 0.3, "B": 0.5, "C": 0.35, "D": 0.6}
+    gain = {name: solve.config_gain(name, 90.0, 1.5, delta) for name in solve.CONFIGS}
+    sequence = [stagebench.STATIC[0]] * stagebench.WARMUP + stagebench.ONCE + [stagebench.ONCE_CLOSE]
+    vin = [level for _, level in sequence]
+    vout = [gain[config] * level - 0.4 for config, level in sequence]
+    table = synthetic(stage, len(sequence), vin, vout)
+    # the output common mode rises 2 mV a period; the residue, differential, does not see it
+    drift = 2e-3 * (table["time"] - stagebench.START) / stagebench.PERIOD
+    table["v(outp)"] = table["v(outp)"] + drift
+    table["v(outn)"] = table["v(outn)"] + drift
+    decks = []
+    monkeypatch.setattr(stagebench.spice, "run", lambda deck, *args: decks.append(deck) or "")
+    monkeypatch.setattr(stagebench.spice, "preamble", lambda *args, **keywords: "")
+    monkeypatch.setattr(stagebench.waves, "read_wrdata", lambda path: table)
+
+    found = stagebench.measure_stage_once(stage, tmp_path, None, None, delta, 1.2)
+    assert found["gains"] == pytest.approx(gain, abs=1e-9)
+    assert found["solution"].amplifier_gain == pytest.approx(90.0, rel=1e-6)
+    assert found["solution"].parasitic == pytest.approx(1.5, rel=1e-5)
+    assert found["error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert "memory" not in found and "toggled" not in found
+    # first read at sample WARMUP, last at WARMUP + 7, each read half a period or one after its edge
+    first, last = found["common_mode"]
+    assert last - first == pytest.approx(2e-3 * (len(stagebench.ONCE) - 1), abs=1e-6)
+    assert 0.6 + 2e-3 * stagebench.WARMUP < first < 0.6 + 2e-3 * (stagebench.WARMUP + 1.5)
+    # one deck, the warm-up, eight samples and the closing one
+    assert len(decks) == 1 and f"* stage {stage} gain sequence" in decks[0]
+
+
+def run_gainsolve(monkeypatch, capsys, tmp_path, seed):
+    """benches/gainsolve.py with the stage benches replaced by a record of how they were called."""
+    import importlib.util
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "gainsolve.py"
+    spec = importlib.util.spec_from_file_location("gainsolve_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    delta = {name: 0.0 for name in solve.CONFIGS}
+    gain = {name: solve.config_gain(name, 90.0, 1.5, delta) for name in solve.CONFIGS}
+    called = []
+
+    def once(stage, *args):
+        called.append(("once", stage))
+        return {**stagebench.solved(gain, delta), "common_mode": (0.58, 0.59)}
+
+    def whole(stage, *args):
+        called.append(("whole", stage))
+        return {**stagebench.solved(gain, delta), "toggled": gain, "toggle_pct": 0.01, "toggle_cd_ppm": 20.0,
+                "ratio_cd_toggled": gain["C"] / gain["D"], "memory": {name: 1e-5 for name in solve.CONFIGS}}
+
+    monkeypatch.setattr(bench.spice, "environment", lambda: (tmp_path, tmp_path, tmp_path))
+    monkeypatch.setattr(bench.stagebench, "deltas", lambda *args: delta)
+    monkeypatch.setattr(bench.stagebench, "measure_stage_once", once)
+    monkeypatch.setattr(bench.stagebench, "measure_stage", whole)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.delenv("RADIX_SWEEP", raising=False)
+    if seed:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    else:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    bench.main()
+    return sorted(called), capsys.readouterr().out
+
+
+def test_gainsolve_runs_a_mismatch_sample_once(monkeypatch, capsys, tmp_path):
+    called, out = run_gainsolve(monkeypatch, capsys, tmp_path, "3")
+    assert called == [("once", 1), ("once", 2), ("once", 3)]
+    assert "error_pct = 0.00000" in out and "output common mode 580.0 mV" in out
+    assert "memory_pct" not in out and "toggle_pct" not in out and "toggle_cd_ppm" not in out
+
+
+def test_gainsolve_nominal_keeps_the_whole_bench(monkeypatch, capsys, tmp_path):
+    called, out = run_gainsolve(monkeypatch, capsys, tmp_path, "")
+    assert called == [("whole", 1), ("whole", 2), ("whole", 3)]
+    for name in ("error_pct", "memory_pct", "toggle_pct", "toggle_cd_ppm"):
+        assert f"\n{name} = " in out
+    assert "common mode" not in out
