@@ -338,3 +338,26 @@ common-mode drift had masked most of the effect. The previous residue of a C rea
 after D as after C (-0.1927 and -0.1932 V at L0), and C's memory is 0.0012 %, so the change is in the
 switching between the configurations, not in the residue carried over. The cause is not found yet, and
 the row is pending.
+
+Mismatch samples read once while the common mode settles
+--------------------------------------------------------
+A mismatch sample of the gain bench runs the static sequence alone, each configuration at each level once
+after the eight warm-up periods (stagebench.ONCE), so its eight reads fall at samples 8 to 15, where the
+whole bench reads its memory blocks. At tt stage 1's output common mode read 569 to 576 mV at the first
+read and 582 to 588 mV at the last in all ten samples, against 596 to 603 mV through the whole bench's
+static blocks. On the nominal circuit (a scratch run of the code of commit 3030666 with the tt header,
+2026-12-21) stage 1's single reads gave G_A 519 ppm, G_B 949, G_C 436 and G_D 280 ppm below the whole
+bench's static gains, which fits an amplifier gain about 1.6 % low at the A reads and 0.75 % low at the D
+reads. R_CD read 157 ppm low, because C is read before D while the gain still rises, and the error read
++0.117 % against -0.043 % for the whole bench: 0.13 of the 0.16 points come through R_CD, 0.05 through
+the direct G_A and -0.015 through R_AB. Over the ten samples stage 1 read 0.102 % on average with 0.049 %
+rms, and the worst stage 0.019 to 0.187 %, so the row is met with this bias inside it. The order keeps
+C's reads ahead of D's, because C read after D moves G_C by 95 ppm ("R_CD moves when C and D alternate").
+The bias goes with a common-mode loop that settles within the warm-up (design review N3), not with more
+warm-up, which a sample cannot afford.
+
+In every sample stages 1 and 2 read within 0.011 % of each other and stage 3 0.024 to 0.045 % below stage
+1 (0.028 on the nominal circuit), and the three R_AB moved alike from their nominal values (+0.00185,
++0.00186 and +0.00183 in sample 1). Every stage deck holds the same instances in the same order, and
+signoff gives every deck of a sample the same seed, so stages 1 to 3 carry the same mismatch draw: a
+sample checks one draw, not three.

@@ -23,7 +23,10 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 Every figure is on the schematic, because no block is drawn yet. They come from the run of `.ci/run` on a
 clean clone of commit 22dfb76 on 2026-12-21 (8 cores, empty HOME, 72 minutes and 490 CPU-minutes by the
 shell's `time`), except the gain bench's figures, which come from `signoff sim signoff/adc.toml gainsolve
---corner tt,slow,fast` on commit c33bfa4, whose gain bench reads its static blocks after the memory blocks.
+--corner tt,slow,fast` on commit c33bfa4, whose gain bench reads its static blocks after the memory blocks,
+and its mismatch samples, which come from the code of commit 3030666 on 2026-12-21: samples 1 and 2 from
+`signoff sim signoff/adc.toml gainsolve --corner tt --samples 2`, samples 3 to 10 from the bench run by
+hand with signoff's header of sample 1 and the seed changed (signoff's seeds are 1 to 10).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -34,7 +37,7 @@ shell's `time`), except the gain bench's figures, which come from `signoff sim s
 | aperture_ps (convert): sampling instant before stage 1's reset control falls | printed | 450 ps | 867 ps | 328 ps | |
 | settling, slowest configuration | at most 0.1 % | 0.0165 % | 0.235 % | 0.0110 % | pending (slow misses; the row also needs the extracted layout) |
 | gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.043 % | 0.061 % | 0.059 % | met |
-| gain_solve_mismatch | at most 0.3 % | not run | | | pending |
+| gain_solve_mismatch, worst of stages 1 to 3 in each of ten samples, each level read once | at most 0.3 % | 0.187 % (samples from 0.019 to 0.187) | | | met |
 | memory (project row), worst configuration | at most 0.05 % | 0.0034 % | 0.0148 % | 0.0017 % | met |
 | toggle (project row), A and B toggled against static | at most 0.05 % | 0.0084 % | 0.0235 % | 0.0184 % | met |
 | toggle_cd (project row), R_CD toggled against static | at most 50 ppm | 80 ppm | 53 ppm | 81 ppm | pending (misses at every corner) |
@@ -56,17 +59,25 @@ CPU time of each bench in that run, from the operating system, against the budge
 | Bench | Runs in CI now | CPU-minutes | Budget at the end |
 |---|---|---|---|
 | convert | three corners, each with delta, three static stage decks and one 16-sample chunk | 159 | 150 |
-| gainsolve | three corners; no mismatch samples yet | 212 | 250 |
+| gainsolve | three corners (212), and ten mismatch samples at tt (226, scratch runs) | 438 | 250 |
 | psrr | three corners, quiet and rippled | 67 | 60 |
 | settle | three corners | 23 | 20 |
 | offset, stability, startup, noise, and the bias fault | as listed | 29 | 30 and 50 |
-| Total | | 490 (72 minutes) | 630, at most 85 minutes on 8 cores |
+| Total | | 490 (72 minutes) in that run; about 716 with the ten samples | 630, at most 85 minutes on 8 cores |
 
 The converter chunk took 1,264, 1,233 and 1,244 CPU-seconds at tt, slow and fast, 57, 56 and 57 a clock
 period with its power-up counted. Settle at slow took 424 CPU-seconds over its 17 periods, 25 a period, in
 `signoff sim` on commit 0208754 with one other run beside it. The gain bench of commit c33bfa4 took 216
-CPU-minutes over its three corners in `signoff sim`. No whole CI run was made on that commit or on the
-documentation after it. Rows and budgets not met are listed with their reasons in `signoff/pending`.
+CPU-minutes over its three corners in `signoff sim`. A mismatch sample of the gain bench runs three stage
+decks of 17 periods each (eight warm-up, each configuration at each level once, one closing) and took 1,295
+to 1,474 CPU-seconds at tt with other runs on the cores, 226 CPU-minutes for the ten; they were not in the
+CI run above, whose total therefore lacks them. The single-read sequence reads the error of the solved gain
+about 0.16 points higher than the whole bench on the same nominal circuit (+0.117 % against -0.043 % at
+tt), because after eight warm-up periods the output common mode is still 12 to 22 mV below where the whole
+bench reads. The three stages of a sample carry one and the same mismatch draw, so a sample checks one
+draw, not three (both in Design failures, "Mismatch samples read once while the common mode settles"). No
+whole CI run was made on those commits or on the documentation after them. Rows and budgets not met are
+listed with their reasons in `signoff/pending`.
 
 ## Blocks
 
