@@ -217,6 +217,30 @@ def gains(vin, vout, high, low, sequence, first):
     return found
 
 
+def single_gains(vin, vout, high, low, sequence, first):
+    """Gain of each configuration from one pair (c, L) (c, L') per configuration, L and L' different,
+    every sample from first on read; every configuration once, and every read must give digit +1."""
+    count = len(sequence) - first
+    if count != 2 * len(solve.CONFIGS) or min(len(vin), len(vout), len(high), len(low)) < len(sequence):
+        raise ValueError(f"{count} samples from {first} and a record of {min(len(vin), len(vout))}, "
+                         f"for one pair of each of {len(solve.CONFIGS)} configurations")
+    found = {}
+    for index in range(first, len(sequence), 2):
+        (config, level), (config2, level2) = sequence[index:index + 2]
+        if config != config2 or level == level2 or config in found or config not in solve.CONFIGS:
+            raise ValueError(f"samples {index} and {index + 1} are not one configuration at two levels, "
+                             "each configuration once")
+        if not all(high[read] and low[read] for read in (index, index + 1)):
+            raise ValueError(f"configuration {config}: a comparator did not give +1 at the test levels")
+        step = vin[index + 1] - vin[index]
+        if not abs(step) > 0.05:
+            raise ValueError(f"configuration {config}: the input moved {step:.4g} V between its reads")
+        found[config] = float((vout[index + 1] - vout[index]) / step)
+    if not all(np.isfinite(list(found.values()))):
+        raise ValueError("single-read gains are not finite")
+    return found
+
+
 def memory(vin, vout, sequence, first, measured):
     """Change of a residue per change of the previous sample's residue, per configuration.
 
@@ -319,6 +343,14 @@ TOGGLED_RUN = len(toggled_run("A", "B"))
 TOGGLED = toggled_run("A", "B") + toggled_run("C", "D") + [("C", LEVELS[1])]
 
 
+# A mismatch sample reads each configuration at each level once, since memory is under 5e-5 at tt.
+# Five of the eight reads follow their own configuration, the previous residues of A, B and D cancel
+# between their two reads, and C is never read after D, which moves G_C by 95 ppm.
+ONCE = [("A", LEVELS[0]), ("A", LEVELS[1]), ("B", LEVELS[1]), ("B", LEVELS[0]),
+        ("C", LEVELS[1]), ("C", LEVELS[0]), ("D", LEVELS[0]), ("D", LEVELS[1])]
+ONCE_CLOSE = ("D", LEVELS[0])
+
+
 def toggled_pair(vin, vout, high, low, sequence, base):
     """Gains of both configurations of the toggled run that starts at sample base."""
     run = sequence[base:base + TOGGLED_RUN]
@@ -351,6 +383,21 @@ def toggle_errors(static, toggled):
     return worst_pct, cd_ppm, ratio
 
 
+def solved(measured, delta):
+    """Ratios, the solve, and the solved gain against the directly measured gain of A."""
+    ratio_ab = measured["A"] / measured["B"]
+    ratio_cd = measured["C"] / measured["D"]
+    solution = solve.solve(ratio_ab, ratio_cd, delta)
+    return {
+        "gains": measured,
+        "ratio_ab": ratio_ab,
+        "ratio_cd": ratio_cd,
+        "solution": solution,
+        "direct": measured["A"],
+        "error_pct": 100 * (solution.gain - measured["A"]) / measured["A"],
+    }
+
+
 def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     """Solve the gain of one calibrated stage from its four configurations on transistors; with extra,
     also the memory and the toggled runs of A with B and of C with D."""
@@ -366,17 +413,7 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     start = WARMUP + len(lead)
     end = start + len(STATIC)
     measured = gains(vin[:end], vout[:end], high, low, sequence[:end], start)
-    ratio_ab = measured["A"] / measured["B"]
-    ratio_cd = measured["C"] / measured["D"]
-    solution = solve.solve(ratio_ab, ratio_cd, delta)
-    found = {
-        "gains": measured,
-        "ratio_ab": ratio_ab,
-        "ratio_cd": ratio_cd,
-        "solution": solution,
-        "direct": measured["A"],
-        "error_pct": 100 * (solution.gain - measured["A"]) / measured["A"],
-    }
+    found = solved(measured, delta)
     if extra:
         found["memory"] = memory(vin[:start], vout[:start], sequence[:start], WARMUP, measured)
         toggled = {}
@@ -384,4 +421,21 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
             toggled.update(toggled_pair(vin, vout, high, low, sequence, base))
         found["toggled"] = toggled
         found["toggle_pct"], found["toggle_cd_ppm"], found["ratio_cd_toggled"] = toggle_errors(measured, toggled)
+    return found
+
+
+def measure_stage_once(stage, folder, header, netlist, delta, vddd):
+    """Solve the gain of one calibrated stage from the static sequence with each level read once, for a
+    mismatch sample; also the output common mode at the first and last read."""
+    sequence = [STATIC[0]] * WARMUP + ONCE + [ONCE_CLOSE]
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
+    spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
+    table = waves.read_wrdata(folder / "sequence.txt")
+    vin, vout, high, low = residues(table, stage, len(sequence), vddd)
+    end = WARMUP + len(ONCE)
+    found = solved(single_gains(vin, vout, high, low, sequence[:end], WARMUP), delta)
+    _, before = read_times(table, stage, len(sequence), vddd)
+    middle = (table["v(outp)"] + table["v(outn)"]) / 2
+    mode = waves.value_at(table["time"], middle, before[[WARMUP, end - 1]])
+    found["common_mode"] = (float(mode[0]), float(mode[1]))
     return found
