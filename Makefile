@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff bench sweep-convert sweep-gainsolve clock-stop pending clean
+.PHONY: sim test unit signoff bench sweep-convert sweep-gainsolve crossed crossed-psrr crossed-convert clock-stop pending clean
 
 # whole converter at typical, one 16-sample chunk; make sweep-convert converts the whole record
 sim:
@@ -27,6 +27,19 @@ sweep-convert:
 
 sweep-gainsolve:
 	RADIX_SWEEP=1 signoff sim signoff/adc.toml gainsolve --corner tt --samples 10 --out build/sweep-gainsolve
+
+# crossings of process and passives with the supply and temperature range (signoff/crossed), outside CI;
+# doc/crossed_corners.rst records the last run
+CROSSED = ss_hot,ff_cold,ff_wcs,ss_bcs
+crossed:
+	signoff sim signoff/crossed/crossed.toml startup offset stability settle --corner $(CROSSED) --samples 0 -j 2 --out build/crossed
+
+crossed-psrr:
+	signoff sim signoff/crossed/crossed.toml psrr --corner $(CROSSED) -j 1 --out build/crossed-psrr
+
+# one simulation per corner at a time, two corners side by side
+crossed-convert:
+	RADIX_WORKERS=1 signoff sim signoff/crossed/crossed.toml convert --corner $(CROSSED) -j 2 --out build/crossed-convert
 
 # reduced deck of the converter's time-step stop, outside CI (Design failures, "Time step collapse at
 # the clock edges"); with the 2 ns step limit it keeps, it prints "timestep too small"

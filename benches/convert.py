@@ -21,7 +21,9 @@ def main():
     # one chunk at every corner; `make sweep-convert` converts the whole coherent record
     count = converter.CHUNKS if os.environ.get("RADIX_SWEEP") else 1
     print(f"converting {count * converter.RECORD // converter.CHUNKS} of the record's {converter.RECORD} samples")
-    with ThreadPoolExecutor(max_workers=3 + count) as pool:
+    # RADIX_WORKERS caps the simulations run side by side, for runs that share the cores
+    workers = int(os.environ.get("RADIX_WORKERS", 3 + count))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}",
                                    header, netlist, delta, vddd, extra=False) for stage in (1, 2, 3)}
         # the converter chunks run beside the three stage benches
