@@ -2,7 +2,7 @@ Crossed corners
 ===============
 
 The locked corners pair each process extreme with the supply and temperature that slow it or speed it
-further: slow is ss at 1.08 V and -40 C with worst-case passives, and fast is ff at 1.32 V and 85 C with
+further. Slow is ss at 1.08 V and -40 C with worst-case passives, and fast is ff at 1.32 V and 85 C with
 best-case passives. The specification's range of 1.08 to 1.32 V and -40 to 85 C also allows the crossings
 below, where a block can fail even though both locked extremes pass. Each crossing was run once, outside
 CI, on the schematic, with the shortest bench that holds each block. The locked corners are not changed.
@@ -67,10 +67,29 @@ simulations it runs side by side, so that the crossings can run beside other wor
 
 Results
 -------
-All runs are of commit 8360a12 (cells as at 1c5bec2), made on 2026-12-21. The short benches ran as
-``make crossed``. The limits are the specification's, except the systematic offset rows, which are the
-project's own. The rows of convert other than those shown, and analog_power, are judged at tt alone in
-sign-off, so at a crossing they are only compared.
+Every run is of commit 8360a12, whose cells are those of 1c5bec2, and was made on 2026-12-21. The
+limits are the specification's, except the systematic offset rows, which are the project's own. The
+specification judges convert_typical and analog_power at tt alone, so at a crossing they are only
+compared. The commands were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Benches
+     - Command
+   * - startup, offset, stability, settle
+     - ``make crossed``
+   * - convert at ss_hot and ff_cold
+     - ``RADIX_WORKERS=1 signoff sim signoff/crossed/crossed.toml convert --corner ss_hot,ff_cold -j 1
+       --out build/crossed-convert-a``
+   * - convert at ff_wcs and ss_bcs
+     - the same with ``--corner ff_wcs,ss_bcs --out build/crossed-convert-b``, beside the first
+   * - psrr
+     - ``make crossed-psrr``
+
+The two convert commands together ran what ``make crossed-convert`` runs, split so that the second could
+start once a diagnostic deck had finished. psrr ran after the converter.
 
 .. list-table::
    :header-rows: 1
@@ -162,13 +181,61 @@ sign-off, so at a crossing they are only compared.
      - settling, at most 0.1 %
      - met
 
+   * - ss_hot
+     - psrr
+     - 0.114 mV input-referred
+     - supply_ripple, at most 0.78 mV
+     - met
+   * - ff_cold
+     - psrr
+     - 0.112 mV
+     - supply_ripple, at most 0.78 mV
+     - met
+   * - ff_wcs
+     - psrr
+     - 0.117 mV
+     - supply_ripple, at most 0.78 mV
+     - met
+   * - ss_bcs
+     - psrr
+     - 0.106 mV
+     - supply_ripple, at most 0.78 mV
+     - met
+   * - ss_hot
+     - convert
+     - 0.559 LSB rms against an ideal quantizer, 1.196 mW, stage 1 fit 0.073 mV
+     - 1.0 LSB and 1.2 mW at tt
+     - within both
+   * - ff_cold
+     - convert
+     - 0.612 LSB, 0.808 mW, stage 1 fit 0.087 mV
+     - 1.0 LSB and 1.2 mW at tt
+     - within both
+   * - ff_wcs
+     - convert
+     - 0.612 LSB, 0.978 mW, stage 1 fit 0.068 mV
+     - 1.0 LSB and 1.2 mW at tt
+     - within both
+   * - ss_bcs
+     - convert
+     - 0.612 LSB, 1.076 mW, stage 1 fit 0.119 mV
+     - 1.0 LSB and 1.2 mW at tt
+     - within both
+
 The offset figures are the successive-approximation search's resolution steps, so the same values recur.
 The phase margins lie within the spread of the locked corners (67.7 to 70.3 deg differential), as do the
 start-up times (0.75 to 1.35 us).
 
+The convert bench's stage decks also print each stage's solved gain beside its directly measured one.
+Their difference is 0.126 % at ss_hot and 0.104 % at ff_wcs, worst of stages 1 to 3, against 0.011 % at
+ff_cold and 0.004 % at ss_bcs. The two larger values are at the crossings with worst-case passives. The
+gain_solve row takes its figure from the gainsolve bench, which was not run here. Its limit is 0.3 %, and
+that bench read 0.043 to 0.061 % at the locked corners. At ss_hot the converter draws
+1.196 mW, just under the 1.2 mW that the specification sets at tt.
+
 Settling at ff_cold
 -------------------
-The settle figure at ff_cold comes from the first read sample, configuration A at +0.35 V. Its three reads,
+The settle figure at ff_cold comes from the first judged sample, configuration A at +0.35 V. Its three reads,
 8 ns, 4 ns and 0.05 ns before phi2e falls, were 0.291133, 0.291118 and 0.291105 V. Two nearly equal steps
 make the three-point extrapolation of the final value divide by their small difference, and it returned
 0.290640 V, 465 uV below the last read. The other judged sample of A, at -0.35 V, read 0.0001 %.
@@ -178,21 +245,26 @@ held 290 ns past its end, and with the summing nodes, the amplifier's tail, firs
 feedback nodes, vdda, vcm and vcmi saved. On this grid the same three reads were 0.2911072, 0.2911064 and
 0.2911064 V, flat to 0.1 uV over the last 6 ns, and the extrapolated error was 0.0000 %. In the 290 ns of
 held amplify phase the residue moved 5.8 uV (0.002 %), following the output common mode, which was still
-rising from 0.5869 V to 0.5874 V. Samples 0 to 8 of A read at most 0.0042 % on the fine grid. The amplifier
+rising from 0.5869 V to 0.5874 V. Samples 0 to 8, all in A, read at most 0.0042 % on the fine grid. The amplifier
 rings once after the step (0.2938 V at 18 ns before the read, 0.2910 V at 14 ns) and is settled 8 ns before
 the read.
 
 In the bench's run, ngspice took steps of 2.6, 4.8 and 3.3 ns across the last 11 ns of the amplify phase,
-so each read is interpolated on a step whose own truncation error is about reltol times the residue (29 uV
-at 1e-4), which is the size of the steps that the extrapolation saw. The stage settles at ff_cold, and the
-figure is an error of the read. The bench should limit the time step near the end of each amplify phase
-(0.2 ns or less over the last 10 ns) so that its three reads are computed points. The rerun at a 0.2 ns
-limit over the whole deck took 298 user CPU-seconds for 0.85 us against 471 for the bench's 0.955 us at 10 ns,
-though the two ran with different loads beside them. The same read error may add to the figures of the
-other benches that read residues from this deck (gainsolve and psrr), which was not checked here.
+and the reads are interpolated on them. That run's waveform lies 26 uV above the fine one 8 ns before the
+read and 12 uV above it at 4 ns, about reltol times the residue (29 uV at 1e-4), so the steps that the
+extrapolation saw (-15 and -13 uV) are almost wholly this error. The stage settles at ff_cold, and the figure is an error of the
+read. The proposed fix is in the bench, not in the cells. The settle deck should limit the time step near the
+end of each amplify phase (0.2 ns or less over the last 10 ns), so that its three reads are computed
+points. The whole deck, rerun unchanged but for a 0.2 ns step limit, read 0.0128 % worst (A at -0.35 V)
+and took 577 user CPU-seconds against 471 at 10 ns. A limit over the read windows alone would cost less.
+The gainsolve, psrr and convert stage decks use the same 10 ns limit and read residues the same way, so
+their figures may carry errors of this size too. That was not checked here.
 
 Not run
 -------
-The psrr bench and the noise and gainsolve benches were not run at the crossings. The comparator's
-mismatch rows (30 samples) were left out with ``--samples 0``. No crossing was run on an extracted netlist,
-as no block is drawn yet. The model rows (convert's code_rms_lsb and sndr) have no model to run.
+The noise and gainsolve benches were not run at the crossings, so the gain_solve, memory, toggle and
+toggle_cd rows and the noise estimate have no figure there. The comparator's mismatch rows (30 samples)
+were left out with ``--samples 0``, and psrr ran on the nominal netlist only. No crossing was run on an
+extracted netlist, as no block is drawn yet. The convert row and the sndr rows have no model to compare
+with. The converter converted one 16-sample chunk at each crossing, not the whole record. The settle
+figures were not rerun with a shorter step at the crossings other than ff_cold.
