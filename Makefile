@@ -29,7 +29,7 @@ sweep-gainsolve:
 	RADIX_SWEEP=1 signoff sim signoff/adc.toml gainsolve --corner tt --samples 10 --out build/sweep-gainsolve
 
 # crossings of process and passives with the supply and temperature range (signoff/crossed), outside CI;
-# doc/crossed_corners.rst records the last run
+# the note Crossed corners records the last run
 CROSSED = ss_hot,ff_cold,ff_wcs,ss_bcs
 crossed:
 	signoff sim signoff/crossed/crossed.toml startup offset stability settle --corner $(CROSSED) --samples 0 -j 2 --out build/crossed

@@ -260,6 +260,44 @@ and took 577 user CPU-seconds against 471 at 10 ns. A limit over the read window
 The gainsolve, psrr and convert stage decks use the same 10 ns limit and read residues the same way, so
 their figures may carry errors of this size too. That was not checked here.
 
+Rerun on the repaired common-mode loop
+--------------------------------------
+The stage benches were run again at the four crossings after ota_cal's common-mode loop was repaired and
+the ladder taps were held through the power-up (``signoff sim signoff/crossed/crossed.toml settle
+stability --corner ss_hot,ff_cold,ff_wcs,ss_bcs --samples 0 -j 4`` on commit ffe8a31, 2026-12-21). The
+settle bench now also ends on a closing sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 22 22
+
+   * - Crossing
+     - settle, worst per configuration, and the common mode's move
+     - stability, differential and common mode
+     - Result
+   * - ss_hot
+     - 0.0136 % (A 0.0136, B 0.0050, C 0.0115, D 0.0024), 0.074 mV
+     - 68.1 and 104.5 deg
+     - met
+   * - ff_cold
+     - 0.0215 % (A 0.0075, B 0.0003, C 0.0212, D 0.0215), 0.063 mV
+     - 67.1 and 102.3 deg
+     - met, but C and D miss the project's 2e-4
+   * - ff_wcs
+     - 0.0155 % (A 0.0155, B 0.0045, C 0.0100, D 0.0007), 0.044 mV
+     - 69.4 and 104.5 deg
+     - met
+   * - ss_bcs
+     - 0.0763 % (A 0.0053, B 0.0015, C 0.0763, D 0.0161), 0.046 mV
+     - 66.5 and 102.1 deg
+     - met, but C misses the project's 2e-4
+
+The specification's settling and stability rows and the project's common-mode move hold at every
+crossing. The project's every-configuration settling row (settling_every_configuration, 2e-4) misses at
+ff_cold and ss_bcs, as it does at the locked tt and slow corners (signoff/pending). The read error found at
+ff_cold above no longer shows (A reads 0.0075 %), but the bench still reads its tails from a 10 ns step
+limit.
+
 Not run
 -------
 The noise and gainsolve benches were not run at the crossings, so the gain_solve, memory, toggle and

@@ -86,7 +86,7 @@ listed with their reasons in `signoff/pending`.
 | bias | constant-gm generator with start-up; ib1 to ib3 about 19 uA, ib4 to ib6 9 uA at typical; vcmi from a vdda/4 rppd divider |
 | ladder | rppd string from refp to refn, taps 0.50 to 0.70 V, 14 to 38 pF of cap_cmim on each tap |
 | clkgen | non-overlapping phi1, phi2 and early phi1e, phi2e from clk, kit standard cells |
-| ota_cal, ota_plain | two-stage Miller OTA with PMOS input pair and switched-capacitor CMFB; 39 to 44 dB; 257 uA and 41 uA at typical; ota_cal shorts its outputs and its first-stage outputs through bootstrapped switches while the stage samples |
+| ota_cal, ota_plain | two-stage Miller OTA with PMOS input pair and switched-capacitor CMFB; 39 to 44 dB; 257 uA and 41 uA at typical; ota_cal senses and refreshes its common mode through 60 fF capacitors and 5 um transmission gates, and shorts its outputs and its first-stage outputs through bootstrapped switches while the stage samples |
 | bootsw | bootstrapped NMOS switch, gate one supply above its input |
 | mdac_cal | C1 = C2 = 4 Cu, C3 = C4 = 1 Cu per side (Cu = 50 fF, each unit its own instance), top-plate switches, bootstrapped bottom-plate switches, reference switches; unused top plates held at vcmi and unused bottom plates at refn (p half) or refp (n half) |
 | mdac_plain | flip-around MDAC with C1 = C2 = 1 Cu and transmission gates |
@@ -106,9 +106,14 @@ The configurations of a calibrated stage are set by k and s:
 ## Use
 
 ```
-make sim     # whole converter at typical, one 16-sample chunk, prints its figures
-make test    # unit tests, then signoff run on every configuration in signoff/
+make sim       # whole converter at typical, one 16-sample chunk, prints its figures
+make test      # unit tests, then signoff run on every configuration in signoff/
+make crossed   # startup, offset, stability and settle at the crossed corners, outside CI
 ```
+
+The crossed corners (ss hot at 1.32 V, ff cold at 1.08 V, and each process against the other extreme of
+the passives) are held in signoff/crossed/crossed.toml, which CI does not run. Their last results are in
+*Crossed corners*, under doc/.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice
 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only `SIGNOFF PASS` on the last line of `signoff run` is signed
@@ -122,6 +127,6 @@ met and every part not yet built.
 | cells/ | one SPICE subcircuit per block; stage_cal, stage_plain, flash and adc are the parents the benches include, and stage_load and stage_load_plain are the next stage's input network, which loads the stage under test in the stage benches |
 | benches/ | ngspice decks and the Python command benches |
 | radix/ | measurement code: deck generation, waveform reading, aperture fit, gain solve, digital correction, spectrum |
-| signoff/ | adc.toml, the locked limits copy adc.limits.toml, and pending |
+| signoff/ | adc.toml, the locked limits copy adc.limits.toml, pending, and crossed/crossed.toml for the crossed corners |
 | tests/ | unit tests, tests/faults (planted faults), tests/cases and tests/fixtures |
-| doc/ | design review table, design failures |
+| doc/ | design review table, design failures, crossed corners |
