@@ -321,8 +321,8 @@ def deltas(folder, header, netlist, vddd):
     return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
 
 
-# The amplifier's output common mode comes out of power-up far from vcm (0.43 V at tt) and its loop
-# closes the gap over tens of periods, so no sample is read before the ninth.
+# cmfb floats through the power-up, so the amplifier's output common mode starts 0.1 to 0.5 V from its
+# level and the refresh closes about half the gap each period; no sample is read before the ninth.
 WARMUP = 8
 FULL = 0.38
 STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS for _ in range(2)]
