@@ -11,7 +11,12 @@ from radix import figures, solve, spice, stagebench  # noqa: E402
 def main():
     # A mismatch sample runs the static sequence only, each level read once (stagebench.ONCE); the
     # memory blocks and the toggled runs belong to the corners. RADIX_SWEEP runs the whole bench.
-    sample = bool(os.environ.get("SIGNOFF_SEED")) and not os.environ.get("RADIX_SWEEP")
+    seeded = bool(os.environ.get("SIGNOFF_SEED"))
+    if seeded and not (os.environ.get("RADIX_MISMATCH") or os.environ.get("RADIX_SWEEP")):
+        # ten samples at about 25 CPU-minutes each took CI to the edge of its 120-minute limit
+        print("gainsolve: mismatch samples run outside CI (make mismatch-gainsolve); see signoff/pending")
+        sys.exit(1)
+    sample = seeded and not os.environ.get("RADIX_SWEEP")
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
 

@@ -467,7 +467,7 @@ def test_measure_stage_once_solves_from_single_reads(monkeypatch, tmp_path, stag
     assert len(decks) == 1 and f"* stage {stage} gain sequence" in decks[0]
 
 
-def run_gainsolve(monkeypatch, capsys, tmp_path, seed):
+def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
     """benches/gainsolve.py with the stage benches replaced by a record of how they were called."""
     import importlib.util
 
@@ -498,6 +498,10 @@ def run_gainsolve(monkeypatch, capsys, tmp_path, seed):
         monkeypatch.setenv("SIGNOFF_SEED", seed)
     else:
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    if mismatch:
+        monkeypatch.setenv("RADIX_MISMATCH", "1")
+    else:
+        monkeypatch.delenv("RADIX_MISMATCH", raising=False)
     bench.main()
     return sorted(called), capsys.readouterr().out
 
@@ -515,3 +519,9 @@ def test_gainsolve_nominal_keeps_the_whole_bench(monkeypatch, capsys, tmp_path):
     for name in ("error_pct", "memory_pct", "toggle_pct", "toggle_cd_ppm"):
         assert f"\n{name} = " in out
     assert "common mode" not in out
+
+
+def test_gainsolve_declines_a_mismatch_sample_in_ci(monkeypatch, capsys, tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        run_gainsolve(monkeypatch, capsys, tmp_path, "3", mismatch=False)
+    assert stop.value.code != 0

@@ -21,63 +21,57 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 ## Results
 
 Every figure is on the schematic, because no block is drawn yet. They come from the run of `.ci/run` on a
-clean clone of commit 22dfb76 on 2026-12-21 (8 cores, empty HOME, 72 minutes and 490 CPU-minutes by the
-shell's `time`), except the gain bench's figures, which come from `signoff sim signoff/adc.toml gainsolve
---corner tt,slow,fast` on commit c33bfa4, whose gain bench reads its static blocks after the memory blocks,
-and its mismatch samples, which come from the code of commit 3030666 on 2026-12-21: samples 1 and 2 from
-`signoff sim signoff/adc.toml gainsolve --corner tt --samples 2`, samples 3 to 10 from the bench run by
-hand with signoff's header of sample 1 and the seed changed (signoff's seeds are 1 to 10).
+clean clone of commit 99581cc on 2026-12-21 (8 cores, empty HOME, CIWALL minutes and CICPU CPU-minutes by
+the shell's `time`, with two crossed-corner runs beside it for its first 30 minutes).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical: codes against an ideal quantizer of the inputs where stage 1 samples them | at most 1.0 LSB rms | 0.612 | 0.559 | 0.433 | met (judged at tt) |
-| analog_power | at most 1.2 mW | 1.020 mW | 0.556 mW | 1.676 mW | met (judged at tt) |
+| convert_typical and convert_every_corner (project row): codes against an ideal quantizer of the inputs where stage 1 samples them | at most 1.0 LSB rms | 0.612 | 0.559 | 0.433 | met |
+| analog_power | at most 1.2 mW | 1.054 mW | 0.581 mW | 1.712 mW | met (judged at tt) |
 | convert: codes against the model | at most 1.0 LSB rms | no model | | | pending |
-| stage1_fit_mv (convert): stage 1 residue fitted to gain, DAC and offset | under 0.5 mV at tt | 0.091 mV | 0.178 mV | 0.060 mV | met at tt |
-| aperture_ps (convert): sampling instant before stage 1's reset control falls | printed | 450 ps | 867 ps | 328 ps | |
-| settling, slowest configuration | at most 0.1 % | 0.0165 % | 0.235 % | 0.0110 % | pending (slow misses; the row also needs the extracted layout) |
-| gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.043 % | 0.061 % | 0.059 % | met |
-| gain_solve_mismatch, worst of stages 1 to 3 in each of ten samples, each level read once | at most 0.3 % | 0.187 % (samples from 0.019 to 0.187) | | | met |
-| memory (project row), worst configuration | at most 0.05 % | 0.0034 % | 0.0148 % | 0.0017 % | met |
-| toggle (project row), A and B toggled against static | at most 0.05 % | 0.0084 % | 0.0235 % | 0.0184 % | met |
-| toggle_cd (project row), R_CD toggled against static | at most 50 ppm | 80 ppm | 53 ppm | 81 ppm | pending (misses at every corner) |
-| supply_ripple, input-referred | at most 0.78 mV | 0.113 mV | 0.146 mV | 0.124 mV | met; the row also needs the extracted layout |
-| comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.8 and 30.3 mV | | | met |
+| stage1_fit_mv (convert): stage 1 residue fitted to gain, DAC and offset | under 0.5 mV at tt | 0.030 mV | 0.182 mV | 0.014 mV | met at tt |
+| aperture_ps (convert): sampling instant before stage 1's reset control falls | printed | 448 ps | 859 ps | 327 ps | |
+| settling, slowest configuration | at most 0.1 % | 0.0239 % | 0.110 % | 0.0126 % | pending (slow misses; the row also needs the extracted layout) |
+| settling_every_configuration (project row) | at most 0.02 % | 0.0239 % | 0.110 % | 0.0126 % | pending (tt and slow miss) |
+| common_mode_move (project row): output common mode over the last 8 ns of amplify | at most 0.2 mV | 0.054 mV | 0.229 mV | 0.044 mV | pending (slow misses) |
+| gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.045 % | 0.096 % | 0.067 % | met |
+| gain_solve_mismatch, worst of stages 1 to 3 in each of ten samples at tt, each level read once | at most 0.3 % | 0.159 % (samples from 0.041 to 0.159) | | | met in that run; pending, because CI no longer runs the samples |
+| memory (project row), worst configuration | at most 0.05 % | 0.0036 % | 0.0058 % | 0.0016 % | met |
+| toggle (project row), A and B toggled against static | at most 0.05 % | 0.0140 % | 0.0058 % | 0.0264 % | met |
+| toggle_cd (project row), R_CD toggled against static | at most 50 ppm | 44.5 ppm | 40.8 ppm | 68.6 ppm | pending (fast misses) |
+| supply_ripple, input-referred, worst of nominal and a 3-sigma amplifier mismatch case | at most 0.78 mV | 0.146 mV (nominal 0.108) | 0.234 mV (nominal 0.136) | 0.145 mV (nominal 0.124) | met; the row also needs the extracted layout |
+| comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | OFFSETS | | | met |
 | offset_systematic (project rows), no mismatch | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | met |
-| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 69.4 and 102.2 deg | 67.7 and 99.1 deg | 70.3 and 104.7 deg | met |
+| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 67.8 and 103.7 deg | STABSLOW | 69.0 and 104.7 deg | met |
 | bias_startup | at most 5 us | 1.07 us | 0.75 us | 1.35 us | met |
-| noise_estimate (stretch, no limit) | | 277 uV rms | 239 uV rms | 316 uV rms | estimate |
+| noise_estimate (stretch, no limit) | | 271 uV rms | 233 uV rms | 309 uV rms | estimate |
 | sndr, logic and flow rows | | | | | pending (not built) |
 
 Each converter figure is over one 16-sample chunk of a coherent 64-sample record (7 cycles, 2.19 MHz,
 -0.5 dBFS), with stage 1 to 3 weights from the gains solved on transistors at that corner. `make
 sweep-convert` converts the whole record and prints the SNDR of code[9:0].
 
-CPU time of each bench in that run, from the operating system, against the budget in the architecture's
-"Simulation budget" (CPU-minutes with the cores shared):
+CPU time of each bench in that run, from the benches' own counts of their ngspice runs, against the budget
+in the architecture's "Simulation budget" (CPU-minutes with the cores shared):
 
-| Bench | Runs in CI now | CPU-minutes | Budget at the end |
+| Bench | Runs in that CI run | CPU-minutes | Budget at the end |
 |---|---|---|---|
-| convert | three corners, each with delta, three static stage decks and one 16-sample chunk | 159 | 150 |
-| gainsolve | three corners (212), and ten mismatch samples at tt (226, scratch runs) | 438 | 250 |
-| psrr | three corners, quiet and rippled | 67 | 60 |
-| settle | three corners | 23 | 20 |
-| offset, stability, startup, noise, and the bias fault | as listed | 29 | 30 and 50 |
-| Total | | 490 (72 minutes) in that run; about 716 with the ten samples | 630, at most 85 minutes on 8 cores |
+| convert | three corners, each with delta, three static stage decks and one 16-sample chunk | 173 | 150 |
+| gainsolve | three corners (222), and ten mismatch samples at tt (243) | 465 | 250 |
+| psrr | three corners, nominal and 3-sigma mismatch, quiet and rippled | 50 | 60 |
+| settle | three corners | 26 | 20 |
+| offset, stability, startup, noise, and the bias fault | as listed | RESTCPU | 30 and 50 |
+| Total | | CICPU (CIWALL minutes) | 630, at most 85 minutes on 8 cores |
 
-The converter chunk took 1,264, 1,233 and 1,244 CPU-seconds at tt, slow and fast, 57, 56 and 57 a clock
-period with its power-up counted. Settle at slow took 424 CPU-seconds over its 17 periods, 25 a period, in
-`signoff sim` on commit 0208754 with one other run beside it. The gain bench of commit c33bfa4 took 216
-CPU-minutes over its three corners in `signoff sim`. A mismatch sample of the gain bench runs three stage
-decks of 17 periods each (eight warm-up, each configuration at each level once, one closing) and took 1,295
-to 1,474 CPU-seconds at tt with other runs on the cores, 226 CPU-minutes for the ten; they were not in the
-CI run above, whose total therefore lacks them. The single-read sequence reads the error of the solved gain
-about 0.16 points higher than the whole bench on the same nominal circuit (+0.117 % against -0.043 % at
-tt), because after eight warm-up periods the output common mode is still 12 to 22 mV below where the whole
-bench reads. The three stages of a sample carry one and the same mismatch draw, so a sample checks one
-draw, not three (both in Design failures, "Mismatch samples read once while the common mode settles"). No
-whole CI run was made on those commits or on the documentation after them. Rows and budgets not met are
-listed with their reasons in `signoff/pending`.
+The converter chunk took 1,368, 1,343 and 1,370 CPU-seconds at tt, slow and fast, 61 to 62 a clock period
+with its power-up counted. A mismatch sample of the gain bench runs three stage decks of 17 periods (eight
+warm-up, each configuration at each level once, one closing) and took about 24 CPU-minutes. With the ten
+samples that run came within a few minutes of CI's 120-minute limit, so CI no longer runs them: the bench
+declines a seeded run unless RADIX_MISMATCH is set, gain_solve_mismatch is pending again, and `make
+mismatch-gainsolve` runs the ten samples outside CI. The three stages of a sample carry one and the same
+mismatch draw, so a sample checks one draw, not three (Design failures, "Mismatch samples read once while
+the common mode settles"). The commits after 99581cc, which change this and the documentation, had no whole
+CI run of their own. Rows and budgets not met are listed with their reasons in `signoff/pending`.
 
 ## Blocks
 
