@@ -152,6 +152,10 @@ xf10i vsup vdsup vcmsrc vcmisrc vlowsrc loop plain=1 ibias=10u nf=1 ns=1 nl=0 nc
 xf10c vsup vdsup vcmsrc vcmisrc vlowsrc loop plain=1 ibias=10u nf=1 ns=1 nl=0 ncmp=3 icm=1
 xf10g vsup vdsup vcmsrc vcmisrc vlowsrc loop plain=1 ibias=10u nf=1 ns=1 nl=0 ncmp=3 force=1
 
+* At slow the operating point of the repaired common-mode loop failed gmin and source stepping and hung
+* in the transient operating point; a 10 Gohm shunt on every node lets it converge.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 

@@ -424,3 +424,10 @@ In every sample stages 1 and 2 read within 0.011 % of each other and stage 3 0.0
 +0.00186 and +0.00183 in sample 1). Every stage deck holds the same instances in the same order, and
 signoff gives every deck of a sample the same seed, so stages 1 to 3 carry the same mismatch draw: a
 sample checks one draw, not three.
+
+Stability deck at slow
+----------------------
+In the clean-clone CI run of commit 99581cc the stability deck at slow failed gmin and source stepping on
+the repaired cell and then ran in ngspice's transient operating point for over 15 minutes without an
+end, while tt and fast passed. With a 10 Gohm shunt on every node, as the transient decks have, the same
+deck converged in under a minute (67.4 and 97.2 deg), and tt and fast moved by under 0.1 deg.

@@ -21,8 +21,12 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 ## Results
 
 Every figure is on the schematic, because no block is drawn yet. They come from the run of `.ci/run` on a
-clean clone of commit 99581cc on 2026-12-21 (8 cores, empty HOME, CIWALL minutes and CICPU CPU-minutes by
-the shell's `time`, with two crossed-corner runs beside it for its first 30 minutes).
+clean clone of commit 99581cc on 2026-12-21 (8 cores, empty HOME, with two crossed-corner runs beside it
+for its first 30 minutes). That run had not ended after 120 minutes: every bench had finished except
+stability at slow, whose operating point failed gmin and source stepping and hung in the transient
+operating point. The stability deck now shunts every node with 10 Gohm, and the slow figures come from
+that deck rerun alone on 2026-12-21 (tt and fast moved by under 0.1 deg with the shunt). The comparator
+offsets are the mean and 3 sigma of the run's 30 sample logs, read here because the run gave no verdict.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -40,9 +44,9 @@ the shell's `time`, with two crossed-corner runs beside it for its first 30 minu
 | toggle (project row), A and B toggled against static | at most 0.05 % | 0.0140 % | 0.0058 % | 0.0264 % | met |
 | toggle_cd (project row), R_CD toggled against static | at most 50 ppm | 44.5 ppm | 40.8 ppm | 68.6 ppm | pending (fast misses) |
 | supply_ripple, input-referred, worst of nominal and a 3-sigma amplifier mismatch case | at most 0.78 mV | 0.146 mV (nominal 0.108) | 0.234 mV (nominal 0.136) | 0.145 mV (nominal 0.124) | met; the row also needs the extracted layout |
-| comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | OFFSETS | | | met |
+| comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.0 and 29.8 mV | | | met |
 | offset_systematic (project rows), no mismatch | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | met |
-| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 67.8 and 103.7 deg | STABSLOW | 69.0 and 104.7 deg | met |
+| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 67.8 and 103.7 deg | 67.4 and 97.2 deg (see below) | 69.0 and 104.7 deg | met |
 | bias_startup | at most 5 us | 1.07 us | 0.75 us | 1.35 us | met |
 | noise_estimate (stretch, no limit) | | 271 uV rms | 233 uV rms | 309 uV rms | estimate |
 | sndr, logic and flow rows | | | | | pending (not built) |
@@ -60,8 +64,8 @@ in the architecture's "Simulation budget" (CPU-minutes with the cores shared):
 | gainsolve | three corners (222), and ten mismatch samples at tt (243) | 465 | 250 |
 | psrr | three corners, nominal and 3-sigma mismatch, quiet and rippled | 50 | 60 |
 | settle | three corners | 26 | 20 |
-| offset, stability, startup, noise, and the bias fault | as listed | RESTCPU | 30 and 50 |
-| Total | | CICPU (CIWALL minutes) | 630, at most 85 minutes on 8 cores |
+| offset, stability, startup, noise, and the bias fault | as listed | not counted | 30 and 50 |
+| Total | | over 120 minutes with the samples | 630, at most 85 minutes on 8 cores |
 
 The converter chunk took 1,368, 1,343 and 1,370 CPU-seconds at tt, slow and fast, 61 to 62 a clock period
 with its power-up counted. A mismatch sample of the gain bench runs three stage decks of 17 periods (eight
