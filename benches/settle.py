@@ -23,7 +23,9 @@ def main():
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
-    spice.run(stagebench.sequence_deck(preamble, 1, SEQUENCE, vddd), folder, "settle")
+    # every read falls on a point that ngspice computes
+    marks = stagebench.read_marks(1, len(READ), (2 * SPACING, SPACING, 0.0))
+    spice.run(stagebench.sequence_deck(preamble, 1, SEQUENCE, vddd, marks=marks), folder, "settle")
     table = waves.read_wrdata(folder / "sequence.txt")
     tails = [stagebench.residues(table, 1, len(SEQUENCE), vddd, back=back)[1][:len(READ)]
              for back in (2 * SPACING, SPACING, 0.0)]

@@ -50,6 +50,10 @@ def tap_preset(prefix):
     return "\n".join(lines)
 
 
+# the bench phases' edges, and the time that read_times keeps before the next stage's sampling edge
+EDGE = 150e-12
+READ_LEAD = 50e-12
+
 CLOCK_TEXT = """vclk clksrc 0 pulse(0 {{vddd}} {start:.6g} 150p 150p {high:.6g} {period:.6g})
 rclk clksrc clk 100"""
 
@@ -75,9 +79,9 @@ def supplies(period=PERIOD, ripple=0.0, ripple_frequency=RIPPLE_FREQUENCY, clock
         blocks = tap_preset("xadc.")
         clocks = CLOCK_TEXT.format(start=START, high=period / 2 - 0.15e-9, period=period)
     elif clock == "bench":
-        late = period / 2 - 1.4e-9
+        late = early_width(period) + 0.1e-9
         clocks = PHASE_TEXT.format(start=START, late_start=START + 0.4e-9, start2=START + period / 2,
-                                   late_start2=START + period / 2 + 0.4e-9, early=late - 0.1e-9,
+                                   late_start2=START + period / 2 + 0.4e-9, early=early_width(period),
                                    late=late, period=period)
     else:
         raise ValueError(f"unknown clock {clock!r}")
@@ -117,7 +121,33 @@ def sampling_start(stage, sample, period=PERIOD):
     return START + sample * period + (0 if stage % 2 else period / 2)
 
 
-def pwl(points, edge=150e-12):
+def early_width(period=PERIOD):
+    """Time that a bench early phase stays high between its edges, as clkgen makes it."""
+    return period / 2 - 1.5e-9
+
+
+def read_marks(stage, count, backs=(0.0,), period=PERIOD):
+    """Times of the residue reads of samples 0 to count - 1, back seconds before each, from the bench
+    phases' own timing: read_times reads READ_LEAD before the next stage's early phase crosses
+    mid-supply, half an edge after it starts to fall. sequence_deck makes ngspice compute a point at
+    each, so that the reads fall on computed points and not between points up to 5 ns apart."""
+    fall = period / 2 + EDGE + early_width(period) + EDGE / 2 - READ_LEAD
+    return sorted(sampling_start(stage, index, period) + fall - back for index in range(count) for back in backs)
+
+
+def mark_source(marks):
+    """A source whose corners sit at the given times, which ngspice takes as breakpoints; it drives
+    only its own resistor."""
+    if not marks:
+        return ""
+    times = sorted(set(float(time) for time in marks))
+    if times[0] <= 0:
+        raise ValueError("marks must lie after the start")
+    corners = " ".join(f"{time:.9g} {index % 2}" for index, time in enumerate(times, start=1))
+    return f"vmark mark 0 pwl(0 0 {corners})\nrmark mark 0 1e6\n"
+
+
+def pwl(points, edge=EDGE):
     """PWL text holding each (time, value) from its time on, with real edges."""
     text = [f"0 {points[0][1]:.6g}"]
     for (time, value), (_, previous) in zip(points[1:], points[:-1]):
@@ -129,9 +159,15 @@ def pwl(points, edge=150e-12):
 SEQUENCE_VECTORS = ("v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(phi1e)", "v(phi2e)", "v(dh)", "v(dl)")
 
 
-def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0, setup="", saved=()):
+# cmfb floats until the first refresh, so the stage under test's cmfb is held at its refresh level, the
+# bias diode's voltage (ota_cal), through the power-up by the switch that holds the ladder's taps
+CMFB_PRESET = "spresetcmfb xdut.xota.cmfb ib{stage} preset 0 presetswitch"
+
+
+def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0, setup="", saved=(), marks=()):
     """Stage under test with the next stage's input network as load, one (config, level) per sample;
-    setup holds control lines run before the analysis, saved more vectors to write."""
+    setup holds control lines run before the analysis, saved more vectors to write, marks times at
+    which ngspice is to compute a point."""
     sample_phase, early, amplify = phases(stage)
     launch = [(max(sampling_start(stage, index, period) - 0.4 * period, 0.0), config, level)
               for index, (config, level) in enumerate(sequence)]
@@ -155,6 +191,7 @@ vk ksrc 0 {kwave}
 rk ksrc k 100
 vs ssrc 0 {swave}
 rs ssrc s 100
+{mark_source(marks)}{CMFB_PRESET.format(stage=stage)}
 xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl vdda vddd 0 stage_cal
 {load}
 {transient(stop, 10e-9, "sequence.txt", " ".join(SEQUENCE_VECTORS + tuple(saved)), setup=setup)}"""
@@ -172,7 +209,7 @@ def read_times(table, stage, count, vddd, period=PERIOD, back=0.0):
     if len(edges) < count:
         raise ValueError(f"stage {stage}: {len(edges)} sampling edges for {count} samples")
     reads = waves.first_after(waves.crossings(time, table[other], half, "fall"), edges)
-    return edges, reads - 50e-12 - back
+    return edges, reads - READ_LEAD - back
 
 
 def common_mode_moves(table, stage, count, vddd, window, period=PERIOD):
@@ -321,9 +358,10 @@ def deltas(folder, header, netlist, vddd):
     return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
 
 
-# cmfb floats through the power-up, so the amplifier's output common mode starts 0.1 to 0.5 V from its
-# level and the refresh closes about half the gap each period; no sample is read before the ninth.
-WARMUP = 8
+# cmfb is held at its refresh level through the power-up (sequence_deck), so the output common mode
+# starts within 3 mV of its level and is within 1 mV from the third sample on; floating, it started
+# 0.1 to 0.5 V away, and the refresh closed about half the gap each period, so eight samples were lost.
+WARMUP = 3
 FULL = 0.38
 STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS for _ in range(2)]
 MEMORY = [sample for config in solve.CONFIGS

@@ -525,3 +525,48 @@ def test_gainsolve_declines_a_mismatch_sample_in_ci(monkeypatch, capsys, tmp_pat
     with pytest.raises(SystemExit) as stop:
         run_gainsolve(monkeypatch, capsys, tmp_path, "3", mismatch=False)
     assert stop.value.code != 0
+
+
+def bench_phases(period=stagebench.PERIOD, samples=4, vddd=1.2, step=1e-12):
+    """The bench's early phases as their pulse sources draw them, trapezoids on a 1 ps grid."""
+    time = np.arange(0, stagebench.START + (samples + 2) * period, step)
+    width = stagebench.early_width(period)
+    edge = stagebench.EDGE
+
+    def pulse(delay):
+        local = (time - delay) % period
+        shape = np.interp(local, [0, edge, edge + width, 2 * edge + width, period], [0, 1, 1, 0, 0])
+        return vddd * np.where(time >= delay, shape, 0.0)
+
+    return {"time": time, "v(phi1e)": pulse(stagebench.START), "v(phi2e)": pulse(stagebench.START + period / 2)}
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_read_marks_match_the_reads_on_the_bench_phases(stage):
+    table = bench_phases()
+    for back in (0.0, 4e-9):
+        _, reads = stagebench.read_times(table, stage, 4, 1.2, back=back)
+        marks = stagebench.read_marks(stage, 4, (back,))
+        assert np.array(marks) == pytest.approx(reads, abs=2e-12)
+    # the marks of several backs come sorted, the earliest first
+    both = stagebench.read_marks(stage, 2, (0.0, 8e-9))
+    assert both == sorted(both) and both[1] - both[0] == pytest.approx(8e-9)
+
+
+def test_mark_source_puts_a_corner_at_every_mark():
+    text = stagebench.mark_source([3e-7, 1e-7, 1e-7])
+    source = text.splitlines()[0]
+    assert source == "vmark mark 0 pwl(0 0 1e-07 1 3e-07 0)"
+    assert stagebench.mark_source([]) == ""
+    with pytest.raises(ValueError):
+        stagebench.mark_source([0.0, 1e-7])
+    deck = stagebench.sequence_deck("* nothing", 1, [("A", 0.16)], 1.2, marks=[1e-7])
+    assert "vmark mark 0 pwl(0 0 1e-07 1)" in deck.splitlines()
+
+
+@pytest.mark.parametrize("stage", [1, 3])
+def test_sequence_deck_holds_the_amplifier_cmfb_at_its_refresh_level_through_the_power_up(stage):
+    lines = stagebench.sequence_deck("* nothing", stage, [("A", 0.16)], 1.2).splitlines()
+    assert f"spresetcmfb xdut.xota.cmfb ib{stage} preset 0 presetswitch" in lines
+    # the same switch control as the ladder's taps, released before the first clock
+    assert any(line.startswith("vpreset preset 0 pulse(1 0 10n") for line in lines)
