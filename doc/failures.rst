@@ -431,3 +431,28 @@ In the clean-clone CI run of commit 99581cc the stability deck at slow failed gm
 the repaired cell and then ran in ngspice's transient operating point for over 15 minutes without an
 end, while tt and fast passed. With a 10 Gohm shunt on every node, as the transient decks have, the same
 deck converged in under a minute (67.4 and 97.2 deg), and tt and fast moved by under 0.1 deg.
+
+Settle reads between distant time points
+----------------------------------------
+The settle bench extrapolates each residue's final value from three reads 8 ns, 4 ns and 0.05 ns before
+the next stage samples. Under the 10 ns step limit ngspice crossed the last 12 ns of amplify in steps of
+1.7 to 3.6 ns at slow, so the two earlier reads were interpolated between points. A tail that still
+curves between two such points reads up to about 100 uV off, and the extrapolation, which divides by the
+difference of two steps, turned that into most of the 0.110 % that slow read in D (0.0215 and 0.0763 %
+at the ff_cold and ss_bcs crossings). The settle deck now carries a source with a corner at every read
+time (stagebench.read_marks), which ngspice takes as breakpoints, so every read is a computed point. With
+nothing else changed, ``signoff sim`` of settle at slow on 2026-12-21 read 0.0055 % worst and 0.193 mV of
+common-mode move, against 0.110 % and 0.229 mV before. The gain and supply decks read only at the end of
+amplify, 25 ps after the phase edge's breakpoint, where the points lie 10 ps before the read and 20 ps
+after it (the gain deck at slow, read from its waveform), so they were left as they were.
+
+Common mode at the start of every stage deck
+--------------------------------------------
+cmfb floats through the power-up, so each stage deck began with the amplifier's output common mode 60 to
+150 mV below its level (462 mV against 617 mV at slow) and the refresh closed about half the gap each
+period. Eight warm-up samples were spent on this in every deck, and the mismatch samples read their gains
+while it still moved. The stage decks now hold the stage's cmfb at the bias diode's voltage, its level
+when the outputs rest at vcm, through the power-up by the same switch that holds the ladder's taps. In a
+scratch run of stage 1's gain deck at slow on 2026-12-21 the common mode then read 614.6 mV at the first
+sample, 616.9 mV at the fourth and 617.7 mV at the twelfth (462.5, 589.0 and 617.0 mV without the hold),
+and the first residue read 20 uV from its final value against 220 uV. The warm-up is now three samples.
