@@ -298,11 +298,47 @@ ff_cold and ss_bcs, as it does at the locked tt and slow corners (signoff/pendin
 ff_cold above no longer shows (A reads 0.0075 %), but the bench still reads its tails from a 10 ns step
 limit.
 
+Rerun with the reads on computed points
+---------------------------------------
+The settle deck now makes ngspice compute a point at each of its reads, and holds cmfb at its refresh
+level through the power-up (Design failures, "Settle reads between distant time points" and "Common mode
+at the start of every stage deck"). Settle was run again at the four crossings (``signoff sim
+signoff/crossed/crossed.toml settle --corner ff_cold,ss_bcs,ss_hot,ff_wcs --samples 0 -j 2``, commit
+cd0255b, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Crossing
+     - settle, worst per configuration
+     - common mode's move, worst configuration
+   * - ss_hot
+     - 0.0193 % (A 0.0042, B 0.0010, C 0.0193, D 0.0162)
+     - 0.047 mV (B)
+   * - ff_cold
+     - 0.0016 % (A 0.0011, B 0.0009, C 0.0016, D 0.0012)
+     - 0.070 mV (B)
+   * - ff_wcs
+     - 0.0207 % (A 0.0076, B 0.0013, C 0.0207, D 0.0198)
+     - 0.054 mV (B)
+   * - ss_bcs
+     - 0.0018 % (A 0.0006, B 0.0006, C 0.0018, D 0.0018)
+     - 0.051 mV (B)
+
+The misses at ff_cold and ss_bcs above were errors of the reads. Every configuration now settles to 2e-4
+at three crossings, and ff_wcs misses by 0.0007 points in C at +0.15 V. There the residue rings at about
+70 MHz after the step: 195 uV above its last read 8 ns before it, 42.5 uV below it 4 ns before, and 1.4 uV
+below it 0.1 ns before. The two steps have opposite signs, so the bench bounds the error by the last step
+(42.5 uV) instead of extrapolating. The last two swings, 472 uV 11 ns before the read and 42.5 uV, shrink
+by a factor of 11, which puts the next at about 4 uV. The row
+stays listed (signoff/pending, crossed_settling) because the bench's rule is kept as it is.
+
 Not run
 -------
 The noise and gainsolve benches were not run at the crossings, so the gain_solve, memory, toggle and
 toggle_cd rows and the noise estimate have no figure there. The comparator's mismatch rows (30 samples)
 were left out with ``--samples 0``, and psrr ran on the nominal netlist only. No crossing was run on an
 extracted netlist, as no block is drawn yet. The convert row and the sndr rows have no model to compare
-with. The converter converted one 16-sample chunk at each crossing, not the whole record. The settle
-figures were not rerun with a shorter step at the crossings other than ff_cold.
+with. The converter converted one 16-sample chunk at each crossing, not the whole record. Stability was not rerun
+after the cmfb preset, which is a bench change that the stability deck does not use.

@@ -49,8 +49,8 @@ Where that test comes with a part not built yet, the row says so, and the part i
      - breaks gain_solve at slow
      - Every configuration is to settle to 2e-4 in the 23 ns window, held at every corner as the project
        row settling_every_configuration.
-     - settle bench, printing every configuration's error (0.024 %, 0.110 % and 0.013 % at tt, slow and
-       fast, pending)
+     - settle bench, printing every configuration's error (0.0086 %, 0.0052 % and 0.0039 % at tt, slow
+       and fast in ``signoff sim`` of commit cd0255b, met)
    * - R6
      - k and s launched from one clock edge change inside a sample of one parity.
      - breaks sndr in silicon
@@ -227,10 +227,13 @@ repairs added N6 to N10.
        every deck, so the taps are now held through the power-up. The refresh switches were 280 kohm at
        mid-rail at slow, so they are 5 um transmission gates with equal halves, and the sense and refresh
        capacitors are 60 fF (Design failures, "Ladder taps at power-up" and "Refresh switches of the
-       common-mode loop").
+       common-mode loop"). The settle deck's earlier reads had been interpolated between points up to
+       3.6 ns apart, which made most of the 0.11 % left at slow, so every read is now a computed point,
+       and cmfb is held at its refresh level through the power-up (Design failures, "Settle reads
+       between distant time points" and "Common mode at the start of every stage deck").
      - settle at every corner prints ``cm_move_mv`` and every configuration's error; stability prints
-       the common-mode loop's margin. Slow still misses (0.11 % in D), and settling stays in
-       ``signoff/pending``
+       the common-mode loop's margin. Settling reads 0.0086, 0.0052 and 0.0039 % at tt, slow and fast
+       (``signoff sim`` of commit cd0255b), met
    * - N4
      - The toggled-S run started after a D sample, so A's toggled gain mixed a D-to-A change into
        toggle_pct.
@@ -267,7 +270,9 @@ repairs added N6 to N10.
      - breaks 2e-4 settling at slow
      - Budget of 0.2 mV over the last 8 ns of amplify, held at every corner as the project row
        common_mode_move.
-     - settle ``cm_move_mv``: 0.054, 0.229 and 0.044 mV at tt, slow and fast; slow misses and is pending
+     - settle ``cm_move_mv``: 0.067, 0.199 and 0.051 mV at tt, slow and fast (``signoff sim`` of commit
+       cd0255b), met at slow with 1 % to spare; larger sense and refresh capacitors (80 and 100 fF) slowed
+       the loop and raised it to 0.24 and 0.34 mV
    * - N10
      - No run alternated C with D as the engine does at K = 1, and the solved gain moves 8.2 times
        R_CD's error.

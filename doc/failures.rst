@@ -446,6 +446,11 @@ common-mode move, against 0.110 % and 0.229 mV before. The gain and supply decks
 amplify, 25 ps after the phase edge's breakpoint, where the points lie 10 ps before the read and 20 ps
 after it (the gain deck at slow, read from its waveform), so they were left as they were.
 
+With the reads on computed points the common-mode move at slow is 0.199 mV, 1 % inside its 0.2 mV. Sense
+and refresh capacitors of 80 and 100 fF were tried in scratch settle decks at slow (same code and
+sequence, 2026-12-21). The kick at the start of amplify fell slightly (9.0 and 8.7 mV against 9.3 mV in C)
+but the loop recovered more slowly, so the move grew to 0.239 and 0.337 mV, and 60 fF was kept.
+
 Common mode at the start of every stage deck
 --------------------------------------------
 cmfb floats through the power-up, so each stage deck began with the amplifier's output common mode 60 to
