@@ -25,7 +25,8 @@ bench:
 sweep-convert:
 	RADIX_SWEEP=1 signoff sim signoff/adc.toml convert --corner tt,slow,fast --out build/sweep-convert
 
-# the ten mismatch samples of gain_solve_mismatch, each level read once, outside CI
+# the ten mismatch samples of gain_solve_mismatch, each level read once with the three stages in one deck,
+# outside CI
 mismatch-gainsolve:
 	RADIX_MISMATCH=1 signoff sim signoff/adc.toml gainsolve --corner tt --samples 10 --out build/mismatch-gainsolve
 

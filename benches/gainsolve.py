@@ -9,8 +9,9 @@ from radix import figures, solve, spice, stagebench  # noqa: E402
 
 
 def main():
-    # A mismatch sample runs the static sequence only, each level read once (stagebench.ONCE); the
-    # memory blocks and the toggled runs belong to the corners. RADIX_SWEEP runs the whole bench.
+    # A mismatch sample runs the static sequence only, each level read once (stagebench.ONCE), with the
+    # three stages in one deck so that each takes its own draw; the memory blocks and the toggled runs
+    # belong to the corners. RADIX_SWEEP runs the whole bench.
     seeded = bool(os.environ.get("SIGNOFF_SEED"))
     if seeded and not (os.environ.get("RADIX_MISMATCH") or os.environ.get("RADIX_SWEEP")):
         # ten samples at about 25 CPU-minutes each took CI to the edge of its 120-minute limit
@@ -22,11 +23,14 @@ def main():
 
     delta = stagebench.deltas(folder / "delta", header, netlist, vddd)
     print("delta_k (unit capacitors): " + ", ".join(f"{name} {delta[name]:.4f}" for name in solve.CONFIGS))
-    measure = stagebench.measure_stage_once if sample else stagebench.measure_stage
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {stage: pool.submit(measure, stage, folder / f"stage{stage}", header, netlist, delta, vddd)
-                for stage in (1, 2, 3)}
-        stages = {stage: job.result() for stage, job in jobs.items()}
+    if sample:
+        stages = stagebench.measure_stages_once(folder / "stages", header, netlist, delta, vddd)
+    else:
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}", header, netlist,
+                                       delta, vddd)
+                    for stage in (1, 2, 3)}
+            stages = {stage: job.result() for stage, job in jobs.items()}
 
     for stage, found in stages.items():
         gains = ", ".join(f"{name} {found['gains'][name]:.6f}" for name in solve.CONFIGS)

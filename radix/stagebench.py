@@ -157,44 +157,91 @@ def pwl(points, edge=EDGE):
 
 
 SEQUENCE_VECTORS = ("v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(phi1e)", "v(phi2e)", "v(dh)", "v(dl)")
+PHASE_VECTORS = ("v(phi1e)", "v(phi2e)")
+STAGES = (1, 2, 3)
+
+
+def stage_nets(tag=""):
+    """A stage's own inputs, K and S, outputs and decisions; tag numbers them where several stages share
+    a deck (in1p, k1, out1p, d1h), and without it they keep the one-stage deck's names."""
+    return {"inp": f"in{tag}p", "inn": f"in{tag}n", "outp": f"out{tag}p", "outn": f"out{tag}n",
+            "k": f"k{tag}", "s": f"s{tag}", "dh": f"d{tag}h", "dl": f"d{tag}l"}
+
+
+NETS = stage_nets()
+
+
+def stage_vectors(nets):
+    return tuple(f"v({nets[name]})" for name in ("inp", "inn", "outp", "outn", "dh", "dl"))
 
 
 # cmfb floats until the first refresh, so the stage under test's cmfb is held at its refresh level, the
 # bias diode's voltage (ota_cal), through the power-up by the switch that holds the ladder's taps
-CMFB_PRESET = "spresetcmfb xdut.xota.cmfb ib{stage} preset 0 presetswitch"
+CMFB_PRESET = "spresetcmfb{tag} xdut{tag}.xota.cmfb ib{stage} preset 0 presetswitch"
+
+
+def stage_sources(stage, sequence, vddd, period=PERIOD, tag=""):
+    """Input, K and S sources of one stage, one (config, level) per sample."""
+    nets = stage_nets(tag)
+    launch = [(max(sampling_start(stage, index, period) - 0.4 * period, 0.0), config, level)
+              for index, (config, level) in enumerate(sequence)]
+    waveforms = {
+        "inp": pwl([(time, 0.6 + level / 2) for time, _, level in launch]),
+        "inn": pwl([(time, 0.6 - level / 2) for time, _, level in launch]),
+        "k": pwl([(time, SWITCH[config][0] * vddd) for time, config, _ in launch]),
+        "s": pwl([(time, SWITCH[config][1] * vddd) for time, config, _ in launch]),
+    }
+    return "\n".join(f"v{nets[name]} {nets[name]}src 0 {wave}\nr{nets[name]} {nets[name]}src {nets[name]} 100"
+                     for name, wave in waveforms.items())
+
+
+def stage_instances(stage, tag=""):
+    """cmfb preset, the stage under test and its load: the next stage's input network, or a plain
+    stage's behind stage 3."""
+    nets = stage_nets(tag)
+    sample_phase, early, amplify = phases(stage)
+    load_sample, load_early, _ = phases(stage + 1)
+    load_cell = "stage_load" if stage + 1 <= 3 else "stage_load_plain"
+    dut = [nets["inp"], nets["inn"], nets["outp"], nets["outn"], "refp refn vcm vcmi t55 t65", f"ib{stage}",
+           sample_phase, early, amplify, nets["k"], nets["s"], nets["dh"], nets["dl"], "vdda vddd 0 stage_cal"]
+    load = [nets["outp"], nets["outn"], "refp refn vcm vcmi t55 t65", load_sample, load_early, f"load{tag}h",
+            f"load{tag}l", "vdda vddd 0", load_cell]
+    return "\n".join([CMFB_PRESET.format(tag=tag, stage=stage), f"xdut{tag} " + " ".join(dut),
+                      f"xload{tag} " + " ".join(load)])
+
+
+def sequence_stop(count, period=PERIOD):
+    return START + (count + 1) * period + 5e-9
 
 
 def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0, setup="", saved=(), marks=()):
     """Stage under test with the next stage's input network as load, one (config, level) per sample;
     setup holds control lines run before the analysis, saved more vectors to write, marks times at
     which ngspice is to compute a point."""
-    sample_phase, early, amplify = phases(stage)
-    launch = [(max(sampling_start(stage, index, period) - 0.4 * period, 0.0), config, level)
-              for index, (config, level) in enumerate(sequence)]
-    plus = pwl([(time, 0.6 + level / 2) for time, _, level in launch])
-    minus = pwl([(time, 0.6 - level / 2) for time, _, level in launch])
-    kwave = pwl([(time, SWITCH[config][0] * vddd) for time, config, _ in launch])
-    swave = pwl([(time, SWITCH[config][1] * vddd) for time, config, _ in launch])
-    load_sample, load_early, _ = phases(stage + 1)
-    load_cell = "stage_load" if stage + 1 <= 3 else "stage_load_plain"
-    load = (f"xload outp outn refp refn vcm vcmi t55 t65 {load_sample} {load_early} loadh loadl vdda vddd 0 "
-            f"{load_cell}")
-    stop = START + (len(sequence) + 1) * period + 5e-9
+    stop = sequence_stop(len(sequence), period)
     return f"""* stage {stage} gain sequence
 {preamble}
 {supplies(period, ripple)}
-vinp inpsrc 0 {plus}
-rinp inpsrc inp 100
-vinn innsrc 0 {minus}
-rinn innsrc inn 100
-vk ksrc 0 {kwave}
-rk ksrc k 100
-vs ssrc 0 {swave}
-rs ssrc s 100
-{mark_source(marks)}{CMFB_PRESET.format(stage=stage)}
-xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl vdda vddd 0 stage_cal
-{load}
+{stage_sources(stage, sequence, vddd, period)}
+{mark_source(marks)}{stage_instances(stage)}
 {transient(stop, 10e-9, "sequence.txt", " ".join(SEQUENCE_VECTORS + tuple(saved)), setup=setup)}"""
+
+
+def stages_deck(preamble, sequence, vddd, period=PERIOD):
+    """Stages 1 to 3 in one deck on the same sequence, each with its own sources, load and cmfb preset,
+    sharing supplies, bias, ladder and phases. Each stage_cal instance takes its own mismatch draw from
+    the deck's seed, where one-stage decks of a sample, holding the same instances, repeat one draw."""
+    # The three stages load the ladder's vcm tap together, and it sinks in C and D, so the output common
+    # mode falls about three times as far over those reads as in a one-stage deck.
+    stages = "\n".join(f"{stage_sources(stage, sequence, vddd, period, stage)}\n{stage_instances(stage, stage)}"
+                       for stage in STAGES)
+    vectors = PHASE_VECTORS + tuple(vector for stage in STAGES for vector in stage_vectors(stage_nets(stage)))
+    stop = sequence_stop(len(sequence), period)
+    return f"""* stages 1 to 3 gain sequence
+{preamble}
+{supplies(period)}
+{stages}
+{transient(stop, 10e-9, "sequence.txt", " ".join(vectors))}"""
 
 
 def read_times(table, stage, count, vddd, period=PERIOD, back=0.0):
@@ -220,16 +267,17 @@ def common_mode_moves(table, stage, count, vddd, window, period=PERIOD):
     return waves.value_at(time, common, end) - waves.value_at(time, common, end - window)
 
 
-def residues(table, stage, count, vddd, period=PERIOD, back=0.0):
+def residues(table, stage, count, vddd, period=PERIOD, back=0.0, nets=NETS):
     """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
-    earlier), decision bits."""
+    earlier), decision bits; nets names the stage's own vectors (stage_nets)."""
     time = table["time"]
     half = vddd / 2
+    inp, inn, outp, outn, dh, dl = (table[name] for name in stage_vectors(nets))
     edges, before = read_times(table, stage, count, vddd, period, back)
-    vin = waves.value_at(time, table["v(inp)"] - table["v(inn)"], edges)
-    vout = waves.value_at(time, table["v(outp)"] - table["v(outn)"], before)
-    high = waves.value_at(time, table["v(dh)"], before) > half
-    low = waves.value_at(time, table["v(dl)"], before) > half
+    vin = waves.value_at(time, inp - inn, edges)
+    vout = waves.value_at(time, outp - outn, before)
+    high = waves.value_at(time, dh, before) > half
+    low = waves.value_at(time, dl, before) > half
     return vin, vout, high, low
 
 
@@ -358,7 +406,7 @@ def deltas(folder, header, netlist, vddd):
     return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
 
 
-# cmfb is held at its refresh level through the power-up (sequence_deck), so the output common mode
+# cmfb is held at its refresh level through the power-up (CMFB_PRESET), so the output common mode
 # starts within 3 mV of its level and is within 1 mV from the third sample on; floating, it started
 # 0.1 to 0.5 V away, and the refresh closed about half the gap each period, so eight samples were lost.
 WARMUP = 3
@@ -387,6 +435,7 @@ TOGGLED = toggled_run("A", "B") + toggled_run("C", "D") + [("C", LEVELS[1])]
 ONCE = [("A", LEVELS[0]), ("A", LEVELS[1]), ("B", LEVELS[1]), ("B", LEVELS[0]),
         ("C", LEVELS[1]), ("C", LEVELS[0]), ("D", LEVELS[0]), ("D", LEVELS[1])]
 ONCE_CLOSE = ("D", LEVELS[0])
+ONCE_SEQUENCE = [STATIC[0]] * WARMUP + ONCE + [ONCE_CLOSE]
 
 
 def toggled_pair(vin, vout, high, low, sequence, base):
@@ -462,18 +511,23 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     return found
 
 
-def measure_stage_once(stage, folder, header, netlist, delta, vddd):
-    """Solve the gain of one calibrated stage from the static sequence with each level read once, for a
-    mismatch sample; also the output common mode at the first and last read."""
-    sequence = [STATIC[0]] * WARMUP + ONCE + [ONCE_CLOSE]
-    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
-    spice.run(sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
-    table = waves.read_wrdata(folder / "sequence.txt")
-    vin, vout, high, low = residues(table, stage, len(sequence), vddd)
+def read_once(table, stage, sequence, vddd, delta, nets=NETS):
+    """Solved gain of one stage from the static sequence with each level read once, and its output common
+    mode at the first and last read."""
+    vin, vout, high, low = residues(table, stage, len(sequence), vddd, nets=nets)
     end = WARMUP + len(ONCE)
     found = solved(single_gains(vin, vout, high, low, sequence[:end], WARMUP), delta)
     _, before = read_times(table, stage, len(sequence), vddd)
-    middle = (table["v(outp)"] + table["v(outn)"]) / 2
+    middle = (table[f"v({nets['outp']})"] + table[f"v({nets['outn']})"]) / 2
     mode = waves.value_at(table["time"], middle, before[[WARMUP, end - 1]])
     found["common_mode"] = (float(mode[0]), float(mode[1]))
     return found
+
+
+def measure_stages_once(folder, header, netlist, delta, vddd):
+    """Solve the gains of stages 1 to 3 for a mismatch sample, from one deck that holds all three
+    (stages_deck), so that each stage carries its own draw."""
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
+    spice.run(stages_deck(preamble, ONCE_SEQUENCE, vddd), folder, "stages")
+    table = waves.read_wrdata(folder / "sequence.txt")
+    return {stage: read_once(table, stage, ONCE_SEQUENCE, vddd, delta, stage_nets(stage)) for stage in STAGES}

@@ -436,35 +436,114 @@ def test_single_gains_need_plus_one_at_every_read(side):
     assert stagebench.single_gains(vin, vout, bits, bits, sequence[:end], stagebench.WARMUP)
 
 
-@pytest.mark.parametrize("stage", [1, 2])
-def test_measure_stage_once_solves_from_single_reads(monkeypatch, tmp_path, stage):
-    delta = {"A": 0.3, "B": 0.5, "C": 0.35, "D": 0.6}
-    gain = {name: solve.config_gain(name, 90.0, 1.5, delta) for name in solve.CONFIGS}
-    sequence = [stagebench.STATIC[0]] * stagebench.WARMUP + stagebench.ONCE + [stagebench.ONCE_CLOSE]
+# amplifier gain, parasitic and output common mode of each stage, all different
+STAGE_FIGURES = {1: (90.0, 1.5, 0.58), 2: (70.0, 2.0, 0.60), 3: (120.0, 1.1, 0.62)}
+ONCE_DELTA = {"A": 0.3, "B": 0.5, "C": 0.35, "D": 0.6}
+
+
+def stages_record(figures):
+    """A three-stage deck's record: the shared phases and each stage's own vectors, residues from its
+    own amplifier gain and parasitic, its output common mode rising 2 mV a period from its own level."""
+    sequence = stagebench.ONCE_SEQUENCE
     vin = [level for _, level in sequence]
-    vout = [gain[config] * level - 0.4 for config, level in sequence]
-    table = synthetic(stage, len(sequence), vin, vout)
-    # the output common mode rises 2 mV a period; the residue, differential, does not see it
-    drift = 2e-3 * (table["time"] - stagebench.START) / stagebench.PERIOD
-    table["v(outp)"] = table["v(outp)"] + drift
-    table["v(outn)"] = table["v(outn)"] + drift
+    table = {}
+    for stage in stagebench.STAGES:
+        amplifier, parasitic, mode = figures[stage]
+        gain = {name: solve.config_gain(name, amplifier, parasitic, ONCE_DELTA) for name in solve.CONFIGS}
+        single = synthetic(stage, len(sequence), vin, [gain[config] * level - 0.4 for config, level in sequence])
+        drift = mode - 0.6 + 2e-3 * (single["time"] - stagebench.START) / stagebench.PERIOD
+        single["v(outp)"] = single["v(outp)"] + drift
+        single["v(outn)"] = single["v(outn)"] + drift
+        for name in ("time",) + stagebench.PHASE_VECTORS:
+            table[name] = single[name]
+        for own, bare in zip(stagebench.stage_vectors(stagebench.stage_nets(stage)),
+                             stagebench.stage_vectors(stagebench.NETS)):
+            table[own] = single[bare]
+    return table
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 1, 2)])
+def test_measure_stages_once_reads_each_stage_from_its_own_vectors(monkeypatch, tmp_path, order):
+    figures = {stage: STAGE_FIGURES[source] for stage, source in zip(stagebench.STAGES, order)}
+    table = stages_record(figures)
     decks = []
     monkeypatch.setattr(stagebench.spice, "run", lambda deck, *args: decks.append(deck) or "")
     monkeypatch.setattr(stagebench.spice, "preamble", lambda *args, **keywords: "")
     monkeypatch.setattr(stagebench.waves, "read_wrdata", lambda path: table)
 
-    found = stagebench.measure_stage_once(stage, tmp_path, None, None, delta, 1.2)
-    assert found["gains"] == pytest.approx(gain, abs=1e-9)
-    assert found["solution"].amplifier_gain == pytest.approx(90.0, rel=1e-6)
-    assert found["solution"].parasitic == pytest.approx(1.5, rel=1e-5)
-    assert found["error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert "memory" not in found and "toggled" not in found
-    # first read at sample WARMUP, last at WARMUP + 7, each read half a period or one after its edge
-    first, last = found["common_mode"]
-    assert last - first == pytest.approx(2e-3 * (len(stagebench.ONCE) - 1), abs=1e-6)
-    assert 0.6 + 2e-3 * stagebench.WARMUP < first < 0.6 + 2e-3 * (stagebench.WARMUP + 1.5)
-    # one deck, the warm-up, eight samples and the closing one
-    assert len(decks) == 1 and f"* stage {stage} gain sequence" in decks[0]
+    found = stagebench.measure_stages_once(tmp_path, None, None, ONCE_DELTA, 1.2)
+    assert sorted(found) == list(stagebench.STAGES)
+    for stage, (amplifier, parasitic, mode) in figures.items():
+        gain = {name: solve.config_gain(name, amplifier, parasitic, ONCE_DELTA) for name in solve.CONFIGS}
+        assert found[stage]["gains"] == pytest.approx(gain, abs=1e-9)
+        assert found[stage]["solution"].amplifier_gain == pytest.approx(amplifier, rel=1e-6)
+        assert found[stage]["solution"].parasitic == pytest.approx(parasitic, rel=1e-5)
+        assert found[stage]["error_pct"] == pytest.approx(0.0, abs=1e-6)
+        assert "memory" not in found[stage] and "toggled" not in found[stage]
+        # first read at sample WARMUP, last at WARMUP + 7, each read half a period or one after its edge
+        first, last = found[stage]["common_mode"]
+        assert last - first == pytest.approx(2e-3 * (len(stagebench.ONCE) - 1), abs=1e-6)
+        assert mode + 2e-3 * stagebench.WARMUP < first < mode + 2e-3 * (stagebench.WARMUP + 1.5)
+    # one deck for the three stages
+    assert len(decks) == 1 and "* stages 1 to 3 gain sequence" in decks[0]
+
+
+@pytest.mark.parametrize("missing", ["v(out2n)", "v(d3l)", "v(in1p)"])
+def test_measure_stages_once_fails_on_a_missing_vector(monkeypatch, tmp_path, missing):
+    table = stages_record(STAGE_FIGURES)
+    del table[missing]
+    monkeypatch.setattr(stagebench.spice, "run", lambda *args: "")
+    monkeypatch.setattr(stagebench.spice, "preamble", lambda *args, **keywords: "")
+    monkeypatch.setattr(stagebench.waves, "read_wrdata", lambda path: table)
+    with pytest.raises(KeyError):
+        stagebench.measure_stages_once(tmp_path, None, None, ONCE_DELTA, 1.2)
+
+
+def test_stages_deck_holds_three_stages_with_their_own_nets_loads_and_presets():
+    lines = stagebench.stages_deck("* nothing", stagebench.ONCE_SEQUENCE, 1.2).splitlines()
+    instances = [line.split() for line in lines if line.startswith(("xdut", "xload"))]
+    assert [words[0] for words in instances] == ["xdut1", "xload1", "xdut2", "xload2", "xdut3", "xload3"]
+    owned = {}
+    for stage in stagebench.STAGES:
+        nets = stagebench.stage_nets(stage)
+        sample, early, amplify = stagebench.phases(stage)
+        dut = next(words for words in instances if words[0] == f"xdut{stage}")
+        assert dut[1:] == [nets["inp"], nets["inn"], nets["outp"], nets["outn"], "refp", "refn", "vcm", "vcmi",
+                           "t55", "t65", f"ib{stage}", sample, early, amplify, nets["k"], nets["s"], nets["dh"],
+                           nets["dl"], "vdda", "vddd", "0", "stage_cal"]
+        # the next stage's input network behind stages 1 and 2, a plain stage's behind stage 3
+        load = next(words for words in instances if words[0] == f"xload{stage}")
+        load_sample, load_early, _ = stagebench.phases(stage + 1)
+        assert load[1:3] == [nets["outp"], nets["outn"]] and load[9:11] == [load_sample, load_early]
+        assert load[-1] == ("stage_load_plain" if stage == 3 else "stage_load")
+        assert f"spresetcmfb{stage} xdut{stage}.xota.cmfb ib{stage} preset 0 presetswitch" in lines
+        for name in ("inp", "inn", "k", "s"):
+            assert f"r{nets[name]} {nets[name]}src {nets[name]} 100" in lines
+        owned[stage] = set(nets.values()) | set(load[11:13])
+    assert sum(len(nets) for nets in owned.values()) == len(set.union(*owned.values())) == 30
+    # stage 2 samples on the opposite phases
+    assert [words[12:15] for words in instances if words[0].startswith("xdut")] == \
+        [["phi1", "phi1e", "phi2"], ["phi2", "phi2e", "phi1"], ["phi1", "phi1e", "phi2"]]
+
+    # one set of supplies, bias, ladder, phases and power-up switch, and one analysis
+    for start in ("xbias ", "xladder ", "vphi1e ", "vphi2 ", "vpreset ", "vsupa ", ".tran "):
+        assert sum(line.startswith(start) for line in lines) == 1
+    written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
+    for stage in stagebench.STAGES:
+        assert set(stagebench.stage_vectors(stagebench.stage_nets(stage))) <= set(written)
+
+
+@pytest.mark.parametrize("stage", stagebench.STAGES)
+def test_stages_deck_drives_each_stage_as_its_own_deck_does(stage):
+    together = stagebench.stages_deck("* nothing", stagebench.ONCE_SEQUENCE, 1.2).splitlines()
+    alone = stagebench.sequence_deck("* nothing", stage, stagebench.ONCE_SEQUENCE, 1.2).splitlines()
+    nets = stagebench.stage_nets(stage)
+    for name in ("inp", "inn", "k", "s"):
+        wave = next(line for line in alone if line.startswith(f"v{stagebench.NETS[name]} ")).split(" 0 ", 1)[1]
+        assert f"v{nets[name]} {nets[name]}src 0 {wave}" in together
+    assert together[together.index("run") - 1] == alone[alone.index("run") - 1]
+    assert next(line for line in together if line.startswith(".tran")) == \
+        next(line for line in alone if line.startswith(".tran"))
 
 
 def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
@@ -479,9 +558,10 @@ def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
     gain = {name: solve.config_gain(name, 90.0, 1.5, delta) for name in solve.CONFIGS}
     called = []
 
-    def once(stage, *args):
-        called.append(("once", stage))
-        return {**stagebench.solved(gain, delta), "common_mode": (0.58, 0.59)}
+    def once(*args):
+        called.append(("once", "stages 1 to 3"))
+        return {stage: {**stagebench.solved(gain, delta), "common_mode": (0.57 + 0.01 * stage, 0.59)}
+                for stage in stagebench.STAGES}
 
     def whole(stage, *args):
         called.append(("whole", stage))
@@ -490,7 +570,7 @@ def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
 
     monkeypatch.setattr(bench.spice, "environment", lambda: (tmp_path, tmp_path, tmp_path))
     monkeypatch.setattr(bench.stagebench, "deltas", lambda *args: delta)
-    monkeypatch.setattr(bench.stagebench, "measure_stage_once", once)
+    monkeypatch.setattr(bench.stagebench, "measure_stages_once", once)
     monkeypatch.setattr(bench.stagebench, "measure_stage", whole)
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     monkeypatch.delenv("RADIX_SWEEP", raising=False)
@@ -508,8 +588,13 @@ def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
 
 def test_gainsolve_runs_a_mismatch_sample_once(monkeypatch, capsys, tmp_path):
     called, out = run_gainsolve(monkeypatch, capsys, tmp_path, "3")
-    assert called == [("once", 1), ("once", 2), ("once", 3)]
-    assert "error_pct = 0.00000" in out and "output common mode 580.0 mV" in out
+    # one deck for the three stages, and the same lines for each as from three decks
+    assert called == [("once", "stages 1 to 3")]
+    assert "error_pct = 0.00000" in out
+    for stage in stagebench.STAGES:
+        assert f"stage {stage}: output common mode {570 + 10 * stage:.1f} mV at the first read" in out
+        for start in ("gains A", "R_AB", "solved"):
+            assert f"stage {stage}: {start}" in out
     assert "memory_pct" not in out and "toggle_pct" not in out and "toggle_cd_ppm" not in out
 
 
