@@ -157,32 +157,26 @@ def pwl(points, edge=EDGE):
 
 
 SEQUENCE_VECTORS = ("v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(phi1e)", "v(phi2e)", "v(dh)", "v(dl)")
-PHASE_VECTORS = ("v(phi1e)", "v(phi2e)")
 STAGES = (1, 2, 3)
 
 
-def stage_nets(tag=""):
-    """A stage's own inputs, K and S, outputs and decisions; tag numbers them where several stages share
-    a deck (in1p, k1, out1p, d1h), and without it they keep the one-stage deck's names."""
-    return {"inp": f"in{tag}p", "inn": f"in{tag}n", "outp": f"out{tag}p", "outn": f"out{tag}n",
-            "k": f"k{tag}", "s": f"s{tag}", "dh": f"d{tag}h", "dl": f"d{tag}l"}
+def vectors(prefix=""):
+    """A stage deck's written vectors, under prefix where the deck sits in a subcircuit."""
+    return tuple(vector.replace("v(", f"v({prefix}", 1) for vector in SEQUENCE_VECTORS)
 
 
-NETS = stage_nets()
-
-
-def stage_vectors(nets):
-    return tuple(f"v({nets[name]})" for name in ("inp", "inn", "outp", "outn", "dh", "dl"))
+def bench_prefix(stage):
+    """Prefix of the vectors of stage's bench in stages_deck."""
+    return f"xbench{stage}."
 
 
 # cmfb floats until the first refresh, so the stage under test's cmfb is held at its refresh level, the
 # bias diode's voltage (ota_cal), through the power-up by the switch that holds the ladder's taps
-CMFB_PRESET = "spresetcmfb{tag} xdut{tag}.xota.cmfb ib{stage} preset 0 presetswitch"
+CMFB_PRESET = "spresetcmfb xdut.xota.cmfb ib{stage} preset 0 presetswitch"
 
 
-def stage_sources(stage, sequence, vddd, period=PERIOD, tag=""):
+def stage_sources(stage, sequence, vddd, period=PERIOD):
     """Input, K and S sources of one stage, one (config, level) per sample."""
-    nets = stage_nets(tag)
     launch = [(max(sampling_start(stage, index, period) - 0.4 * period, 0.0), config, level)
               for index, (config, level) in enumerate(sequence)]
     waveforms = {
@@ -191,23 +185,21 @@ def stage_sources(stage, sequence, vddd, period=PERIOD, tag=""):
         "k": pwl([(time, SWITCH[config][0] * vddd) for time, config, _ in launch]),
         "s": pwl([(time, SWITCH[config][1] * vddd) for time, config, _ in launch]),
     }
-    return "\n".join(f"v{nets[name]} {nets[name]}src 0 {wave}\nr{nets[name]} {nets[name]}src {nets[name]} 100"
-                     for name, wave in waveforms.items())
+    return "\n".join(f"v{name} {name}src 0 {wave}\nr{name} {name}src {name} 100" for name, wave in waveforms.items())
 
 
-def stage_instances(stage, tag=""):
+def stage_instances(stage):
     """cmfb preset, the stage under test and its load: the next stage's input network, or a plain
     stage's behind stage 3."""
-    nets = stage_nets(tag)
     sample_phase, early, amplify = phases(stage)
     load_sample, load_early, _ = phases(stage + 1)
     load_cell = "stage_load" if stage + 1 <= 3 else "stage_load_plain"
-    dut = [nets["inp"], nets["inn"], nets["outp"], nets["outn"], "refp refn vcm vcmi t55 t65", f"ib{stage}",
-           sample_phase, early, amplify, nets["k"], nets["s"], nets["dh"], nets["dl"], "vdda vddd 0 stage_cal"]
-    load = [nets["outp"], nets["outn"], "refp refn vcm vcmi t55 t65", load_sample, load_early, f"load{tag}h",
-            f"load{tag}l", "vdda vddd 0", load_cell]
-    return "\n".join([CMFB_PRESET.format(tag=tag, stage=stage), f"xdut{tag} " + " ".join(dut),
-                      f"xload{tag} " + " ".join(load)])
+    return "\n".join([
+        CMFB_PRESET.format(stage=stage),
+        f"xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl "
+        "vdda vddd 0 stage_cal",
+        f"xload outp outn refp refn vcm vcmi t55 t65 {load_sample} {load_early} loadh loadl vdda vddd 0 {load_cell}",
+    ])
 
 
 def sequence_stop(count, period=PERIOD):
@@ -228,29 +220,32 @@ def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0, se
 
 
 def stages_deck(preamble, sequence, vddd, period=PERIOD):
-    """Stages 1 to 3 in one deck on the same sequence, each with its own sources, load and cmfb preset,
-    sharing supplies, bias, ladder and phases. Each stage_cal instance takes its own mismatch draw from
-    the deck's seed, where one-stage decks of a sample, holding the same instances, repeat one draw."""
-    # The three stages load the ladder's vcm tap together, and it sinks in C and D, so the output common
-    # mode falls about three times as far over those reads as in a one-stage deck.
-    stages = "\n".join(f"{stage_sources(stage, sequence, vddd, period, stage)}\n{stage_instances(stage, stage)}"
-                       for stage in STAGES)
-    vectors = PHASE_VECTORS + tuple(vector for stage in STAGES for vector in stage_vectors(stage_nets(stage)))
+    """Stages 1 to 3 side by side on the same sequence, each in a subcircuit that holds the whole of its
+    one-stage deck: supplies, phases, bias, ladder, sources, load and presets. Each stage_cal instance
+    takes its own mismatch draw from the deck's seed, where one-stage decks of a sample repeat one draw."""
+    # A shared ladder and bias let the three stages move vcm and vcmi together in C and D, three times
+    # as far as one stage does in a converter, so nothing but the seed is shared.
+    benches = "\n".join(f""".subckt bench{stage}
+{supplies(period)}
+{stage_sources(stage, sequence, vddd, period)}
+{stage_instances(stage)}
+.ends
+{bench_prefix(stage)[:-1]} bench{stage}""" for stage in STAGES)
+    written = " ".join(vector for stage in STAGES for vector in vectors(bench_prefix(stage)))
     stop = sequence_stop(len(sequence), period)
     return f"""* stages 1 to 3 gain sequence
 {preamble}
-{supplies(period)}
-{stages}
-{transient(stop, 10e-9, "sequence.txt", " ".join(vectors))}"""
+{benches}
+{transient(stop, 10e-9, "sequence.txt", written)}"""
 
 
-def read_times(table, stage, count, vddd, period=PERIOD, back=0.0):
+def read_times(table, stage, count, vddd, period=PERIOD, back=0.0, prefix=""):
     """Per sample: its sampling edge, and the time its residue is read, just before the next stage
     samples (or back seconds earlier)."""
     time = table["time"]
     half = vddd / 2
-    own = "v(phi1e)" if stage % 2 else "v(phi2e)"
-    other = "v(phi2e)" if stage % 2 else "v(phi1e)"
+    own = f"v({prefix}phi1e)" if stage % 2 else f"v({prefix}phi2e)"
+    other = f"v({prefix}phi2e)" if stage % 2 else f"v({prefix}phi1e)"
     edges = waves.crossings(time, table[own], half, "fall")
     edges = edges[edges > START + 0.1 * period][:count]
     if len(edges) < count:
@@ -267,13 +262,13 @@ def common_mode_moves(table, stage, count, vddd, window, period=PERIOD):
     return waves.value_at(time, common, end) - waves.value_at(time, common, end - window)
 
 
-def residues(table, stage, count, vddd, period=PERIOD, back=0.0, nets=NETS):
+def residues(table, stage, count, vddd, period=PERIOD, back=0.0, prefix=""):
     """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
-    earlier), decision bits; nets names the stage's own vectors (stage_nets)."""
+    earlier), decision bits; prefix as in vectors."""
     time = table["time"]
     half = vddd / 2
-    inp, inn, outp, outn, dh, dl = (table[name] for name in stage_vectors(nets))
-    edges, before = read_times(table, stage, count, vddd, period, back)
+    inp, inn, outp, outn, dh, dl = (table[f"v({prefix}{name})"] for name in ("inp", "inn", "outp", "outn", "dh", "dl"))
+    edges, before = read_times(table, stage, count, vddd, period, back, prefix)
     vin = waves.value_at(time, inp - inn, edges)
     vout = waves.value_at(time, outp - outn, before)
     high = waves.value_at(time, dh, before) > half
@@ -511,14 +506,14 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     return found
 
 
-def read_once(table, stage, sequence, vddd, delta, nets=NETS):
+def read_once(table, stage, sequence, vddd, delta, prefix=""):
     """Solved gain of one stage from the static sequence with each level read once, and its output common
     mode at the first and last read."""
-    vin, vout, high, low = residues(table, stage, len(sequence), vddd, nets=nets)
+    vin, vout, high, low = residues(table, stage, len(sequence), vddd, prefix=prefix)
     end = WARMUP + len(ONCE)
     found = solved(single_gains(vin, vout, high, low, sequence[:end], WARMUP), delta)
-    _, before = read_times(table, stage, len(sequence), vddd)
-    middle = (table[f"v({nets['outp']})"] + table[f"v({nets['outn']})"]) / 2
+    _, before = read_times(table, stage, len(sequence), vddd, prefix=prefix)
+    middle = (table[f"v({prefix}outp)"] + table[f"v({prefix}outn)"]) / 2
     mode = waves.value_at(table["time"], middle, before[[WARMUP, end - 1]])
     found["common_mode"] = (float(mode[0]), float(mode[1]))
     return found
@@ -530,4 +525,4 @@ def measure_stages_once(folder, header, netlist, delta, vddd):
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
     spice.run(stages_deck(preamble, ONCE_SEQUENCE, vddd), folder, "stages")
     table = waves.read_wrdata(folder / "sequence.txt")
-    return {stage: read_once(table, stage, ONCE_SEQUENCE, vddd, delta, stage_nets(stage)) for stage in STAGES}
+    return {stage: read_once(table, stage, ONCE_SEQUENCE, vddd, delta, bench_prefix(stage)) for stage in STAGES}

@@ -454,10 +454,8 @@ def stages_record(figures):
         drift = mode - 0.6 + 2e-3 * (single["time"] - stagebench.START) / stagebench.PERIOD
         single["v(outp)"] = single["v(outp)"] + drift
         single["v(outn)"] = single["v(outn)"] + drift
-        for name in ("time",) + stagebench.PHASE_VECTORS:
-            table[name] = single[name]
-        for own, bare in zip(stagebench.stage_vectors(stagebench.stage_nets(stage)),
-                             stagebench.stage_vectors(stagebench.NETS)):
+        table["time"] = single["time"]
+        for own, bare in zip(stagebench.vectors(stagebench.bench_prefix(stage)), stagebench.vectors()):
             table[own] = single[bare]
     return table
 
@@ -488,7 +486,7 @@ def test_measure_stages_once_reads_each_stage_from_its_own_vectors(monkeypatch, 
     assert len(decks) == 1 and "* stages 1 to 3 gain sequence" in decks[0]
 
 
-@pytest.mark.parametrize("missing", ["v(out2n)", "v(d3l)", "v(in1p)"])
+@pytest.mark.parametrize("missing", ["v(xbench2.outn)", "v(xbench3.dl)", "v(xbench1.inp)", "v(xbench2.phi1e)"])
 def test_measure_stages_once_fails_on_a_missing_vector(monkeypatch, tmp_path, missing):
     table = stages_record(STAGE_FIGURES)
     del table[missing]
@@ -499,51 +497,36 @@ def test_measure_stages_once_fails_on_a_missing_vector(monkeypatch, tmp_path, mi
         stagebench.measure_stages_once(tmp_path, None, None, ONCE_DELTA, 1.2)
 
 
-def test_stages_deck_holds_three_stages_with_their_own_nets_loads_and_presets():
+def test_stages_deck_holds_each_stage_deck_whole_in_its_own_subcircuit():
     lines = stagebench.stages_deck("* nothing", stagebench.ONCE_SEQUENCE, 1.2).splitlines()
-    instances = [line.split() for line in lines if line.startswith(("xdut", "xload"))]
-    assert [words[0] for words in instances] == ["xdut1", "xload1", "xdut2", "xload2", "xdut3", "xload3"]
-    owned = {}
     for stage in stagebench.STAGES:
-        nets = stagebench.stage_nets(stage)
-        sample, early, amplify = stagebench.phases(stage)
-        dut = next(words for words in instances if words[0] == f"xdut{stage}")
-        assert dut[1:] == [nets["inp"], nets["inn"], nets["outp"], nets["outn"], "refp", "refn", "vcm", "vcmi",
-                           "t55", "t65", f"ib{stage}", sample, early, amplify, nets["k"], nets["s"], nets["dh"],
-                           nets["dl"], "vdda", "vddd", "0", "stage_cal"]
-        # the next stage's input network behind stages 1 and 2, a plain stage's behind stage 3
-        load = next(words for words in instances if words[0] == f"xload{stage}")
-        load_sample, load_early, _ = stagebench.phases(stage + 1)
-        assert load[1:3] == [nets["outp"], nets["outn"]] and load[9:11] == [load_sample, load_early]
-        assert load[-1] == ("stage_load_plain" if stage == 3 else "stage_load")
-        assert f"spresetcmfb{stage} xdut{stage}.xota.cmfb ib{stage} preset 0 presetswitch" in lines
-        for name in ("inp", "inn", "k", "s"):
-            assert f"r{nets[name]} {nets[name]}src {nets[name]} 100" in lines
-        owned[stage] = set(nets.values()) | set(load[11:13])
-    assert sum(len(nets) for nets in owned.values()) == len(set.union(*owned.values())) == 30
-    # stage 2 samples on the opposite phases
-    assert [words[12:15] for words in instances if words[0].startswith("xdut")] == \
-        [["phi1", "phi1e", "phi2"], ["phi2", "phi2e", "phi1"], ["phi1", "phi1e", "phi2"]]
+        alone = stagebench.sequence_deck("* nothing", stage, stagebench.ONCE_SEQUENCE, 1.2).splitlines()
+        body = alone[alone.index("* nothing") + 1:alone.index(".option rshunt=1e10 klu")]
+        begin = lines.index(f".subckt bench{stage}")
+        assert lines[begin + 1:begin + 1 + len(body)] == body
+        assert lines[begin + 1 + len(body)] == ".ends"
+        assert lines[begin + 2 + len(body)] == f"xbench{stage} bench{stage}"
+        # supplies, bias, ladder, phases and presets of its own
+        for start in ("xbias ", "xladder ", "vphi1e ", "vpreset ", "vsupa ", "spresetcmfb ", "xdut ", "xload "):
+            assert sum(line.startswith(start) for line in body) == 1
+    # stage 2 samples on the opposite phases, and stage 3 drives a plain stage's input network
+    duts = [line.split() for line in lines if line.startswith("xdut ")]
+    assert [words[12:15] for words in duts] == [["phi1", "phi1e", "phi2"], ["phi2", "phi2e", "phi1"],
+                                                 ["phi1", "phi1e", "phi2"]]
+    assert [line.split()[-1] for line in lines if line.startswith("xload ")] == \
+        ["stage_load", "stage_load", "stage_load_plain"]
 
-    # one set of supplies, bias, ladder, phases and power-up switch, and one analysis
-    for start in ("xbias ", "xladder ", "vphi1e ", "vphi2 ", "vpreset ", "vsupa ", ".tran "):
-        assert sum(line.startswith(start) for line in lines) == 1
+    # one analysis, writing every stage's vectors under its own subcircuit
+    assert sum(line.startswith(".tran ") for line in lines) == 1
     written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
-    for stage in stagebench.STAGES:
-        assert set(stagebench.stage_vectors(stagebench.stage_nets(stage))) <= set(written)
+    assert written == [vector for stage in stagebench.STAGES
+                       for vector in stagebench.vectors(f"xbench{stage}.")]
+    assert "v(xbench2.outp)" in written and "v(xbench3.phi2e)" in written
 
 
-@pytest.mark.parametrize("stage", stagebench.STAGES)
-def test_stages_deck_drives_each_stage_as_its_own_deck_does(stage):
-    together = stagebench.stages_deck("* nothing", stagebench.ONCE_SEQUENCE, 1.2).splitlines()
-    alone = stagebench.sequence_deck("* nothing", stage, stagebench.ONCE_SEQUENCE, 1.2).splitlines()
-    nets = stagebench.stage_nets(stage)
-    for name in ("inp", "inn", "k", "s"):
-        wave = next(line for line in alone if line.startswith(f"v{stagebench.NETS[name]} ")).split(" 0 ", 1)[1]
-        assert f"v{nets[name]} {nets[name]}src 0 {wave}" in together
-    assert together[together.index("run") - 1] == alone[alone.index("run") - 1]
-    assert next(line for line in together if line.startswith(".tran")) == \
-        next(line for line in alone if line.startswith(".tran"))
+def test_vectors_carry_the_prefix():
+    assert stagebench.vectors() == stagebench.SEQUENCE_VECTORS
+    assert stagebench.vectors("xbench1.")[:3] == ("v(xbench1.inp)", "v(xbench1.inn)", "v(xbench1.outp)")
 
 
 def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
