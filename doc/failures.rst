@@ -461,3 +461,19 @@ when the outputs rest at vcm, through the power-up by the same switch that holds
 scratch run of stage 1's gain deck at slow on 2026-12-21 the common mode then read 614.6 mV at the first
 sample, 616.9 mV at the fourth and 617.7 mV at the twelfth (462.5, 589.0 and 617.0 mV without the hold),
 and the first residue read 20 uV from its final value against 220 uV. The warm-up is now three samples.
+
+Stages of a mismatch sample on one draw
+---------------------------------------
+A mismatch sample ran three stage decks that held the same instances under one seed, so stages 1 to 3
+carried one and the same draw. The sample now holds all three stages in one deck. A first cut shared the
+supplies, bias, ladder and phases among them. In two samples at tt (``signoff sim`` of gainsolve with
+two samples, 2026-12-21) stages 1 and 2 then solved 1.05e-3 and 2.34e-3 apart, against 7e-6 on the
+nominal circuit, so the draws differed. But stage 1 read an error of -0.168 % where its own deck with the
+same seed read -0.027 %, with R_CD 176 ppm higher and R_AB 162 ppm lower. With the inner nodes saved, a
+one-stage deck held the ladder's vcm within 0.05 mV through the A and B reads, and vcm sank 6.3 mV over
+the C and D reads. Over those reads the output common mode fell 3.7 mV in the one-stage deck and 11.2 mV
+with three stages on one ladder. Three stages in C and D at once on one ladder is not a state that the
+converter reaches, because the engine calibrates one stage at a time. Each stage's whole one-stage deck
+now sits in a subcircuit of its own (stagebench.stages_deck), so the stages share only the seed. Such a
+deck costs about as much as the three decks it replaces (1,072 and 1,138 CPU-seconds for the shared first
+cut, against 328 to 376 for stage 1's deck alone, with the cores shared) and runs on one core.
