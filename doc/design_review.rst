@@ -279,5 +279,6 @@ repairs added N6 to N10.
      - breaks the calibration while gain_solve passes
      - gainsolve runs C and D alternating, led by two alternating samples, and compares R_CD with its
        static value.
-     - gainsolve ``toggle_cd_ppm``; project row toggle_cd (at most 50 ppm) at every corner. It misses
-       (80, 53 and 81 ppm at tt, slow and fast in ``signoff sim`` of commit c33bfa4) and is pending.
+     - gainsolve ``toggle_cd_ppm``; project row toggle_cd (at most 50 ppm) at every corner. It misses at
+       fast (46.0, 37.1 and 67.5 ppm at tt, slow and fast in the clean-clone CI run of commit c9e82eb)
+       and is pending.

@@ -21,32 +21,28 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 ## Results
 
 Every figure is on the schematic, because no block is drawn yet. They come from the run of `.ci/run` on a
-clean clone of commit 99581cc on 2026-12-21 (8 cores, empty HOME, with two crossed-corner runs beside it
-for its first 30 minutes). That run had not ended after 120 minutes: every bench had finished except
-stability at slow, whose operating point failed gmin and source stepping and hung in the transient
-operating point. The stability deck now shunts every node with 10 Gohm, and the slow figures come from
-that deck rerun alone on 2026-12-21 (tt and fast moved by under 0.1 deg with the shunt). The comparator
-offsets are the mean and 3 sigma of the run's 30 sample logs, read here because the run gave no verdict.
+clean clone of commit c9e82eb on 2026-12-21 (8 cores, empty HOME, three scratch ngspice runs beside it
+throughout), which ended SIGNOFF OPEN after 80 minutes, except the gain mismatch samples, which CI does not
+run (see below). The comparator offsets are the run's mean and 3 sigma over 30 samples.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | convert_typical and convert_every_corner (project row): codes against an ideal quantizer of the inputs where stage 1 samples them | at most 1.0 LSB rms | 0.612 | 0.559 | 0.433 | met |
 | analog_power | at most 1.2 mW | 1.054 mW | 0.581 mW | 1.712 mW | met (judged at tt) |
 | convert: codes against the model | at most 1.0 LSB rms | no model | | | pending |
-| stage1_fit_mv (convert): stage 1 residue fitted to gain, DAC and offset | under 0.5 mV at tt | 0.030 mV | 0.182 mV | 0.014 mV | met at tt |
 | aperture_ps (convert): sampling instant before stage 1's reset control falls | printed | 448 ps | 859 ps | 327 ps | |
-| settling, slowest configuration | at most 0.1 % | 0.0239 % | 0.110 % | 0.0126 % | pending (slow misses; the row also needs the extracted layout) |
-| settling_every_configuration (project row) | at most 0.02 % | 0.0239 % | 0.110 % | 0.0126 % | pending (tt and slow miss) |
-| common_mode_move (project row): output common mode over the last 8 ns of amplify | at most 0.2 mV | 0.054 mV | 0.229 mV | 0.044 mV | pending (slow misses) |
-| gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.045 % | 0.096 % | 0.067 % | met |
-| gain_solve_mismatch, worst of stages 1 to 3 in each of ten samples at tt, each level read once | at most 0.3 % | 0.159 % (samples from 0.041 to 0.159) | | | met in that run; pending, because CI no longer runs the samples |
-| memory (project row), worst configuration | at most 0.05 % | 0.0036 % | 0.0058 % | 0.0016 % | met |
-| toggle (project row), A and B toggled against static | at most 0.05 % | 0.0140 % | 0.0058 % | 0.0264 % | met |
-| toggle_cd (project row), R_CD toggled against static | at most 50 ppm | 44.5 ppm | 40.8 ppm | 68.6 ppm | pending (fast misses) |
-| supply_ripple, input-referred, worst of nominal and a 3-sigma amplifier mismatch case | at most 0.78 mV | 0.146 mV (nominal 0.108) | 0.234 mV (nominal 0.136) | 0.145 mV (nominal 0.124) | met; the row also needs the extracted layout |
-| comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.0 and 29.8 mV | | | met |
+| settling, slowest configuration | at most 0.1 % | 0.0086 % | 0.0052 % | 0.0039 % | met on the schematic; the row is to be judged on the extracted stage 1 |
+| settling_every_configuration (project row) | at most 0.02 % | 0.0086 % | 0.0052 % | 0.0039 % | met |
+| common_mode_move (project row): output common mode over the last 8 ns of amplify | at most 0.2 mV | 0.067 mV | 0.199 mV | 0.051 mV | met |
+| gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.044 % | 0.098 % | 0.066 % | met |
+| gain_solve_mismatch, worst of stages 1 to 3 in each of ten samples at tt, each stage with its own draw | at most 0.3 % | 0.150 % (samples from 0.053 to 0.150) | | | met outside CI (`make mismatch-gainsolve` on commit c9e82eb's code); pending, because CI does not run the samples |
+| memory (project row), worst configuration | at most 0.05 % | 0.0031 % | 0.0060 % | 0.0017 % | met |
+| toggle (project row), A and B toggled against static | at most 0.05 % | 0.0145 % | 0.0060 % | 0.0267 % | met |
+| toggle_cd (project row), R_CD toggled against static | at most 50 ppm | 46.0 ppm | 37.1 ppm | 67.5 ppm | pending (fast misses) |
+| supply_ripple, input-referred, worst of nominal and a 3-sigma amplifier mismatch case | at most 0.78 mV | 0.146 mV (nominal 0.107) | 0.228 mV (nominal 0.134) | 0.142 mV (nominal 0.124) | met; the row also needs the extracted layout |
+| comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.8 and 30.3 mV | | | met |
 | offset_systematic (project rows), no mismatch | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | met |
-| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 67.8 and 103.7 deg | 67.4 and 97.2 deg (see below) | 69.0 and 104.7 deg | met |
+| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 67.9 and 103.7 deg | 67.4 and 97.2 deg | 69.1 and 104.7 deg | met |
 | bias_startup | at most 5 us | 1.07 us | 0.75 us | 1.35 us | met |
 | noise_estimate (stretch, no limit) | | 271 uV rms | 233 uV rms | 309 uV rms | estimate |
 | sndr, logic and flow rows | | | | | pending (not built) |
@@ -60,22 +56,22 @@ in the architecture's "Simulation budget" (CPU-minutes with the cores shared):
 
 | Bench | Runs in that CI run | CPU-minutes | Budget at the end |
 |---|---|---|---|
-| convert | three corners, each with delta, three static stage decks and one 16-sample chunk | 173 | 150 |
-| gainsolve | three corners (222), and ten mismatch samples at tt (243) | 465 | 250 |
+| convert | three corners, each with delta, three static stage decks and one 16-sample chunk | 136 | 150 |
+| gainsolve | three corners (182); the ten mismatch samples at tt run outside CI (191) | 182 (373 with the samples) | 250 |
 | psrr | three corners, nominal and 3-sigma mismatch, quiet and rippled | 50 | 60 |
-| settle | three corners | 26 | 20 |
+| settle | three corners | 17 | 20 |
 | offset, stability, startup, noise, and the bias fault | as listed | not counted | 30 and 50 |
-| Total | | over 120 minutes with the samples | 630, at most 85 minutes on 8 cores |
+| Total | | 80 minutes wall without the samples | 630, at most 85 minutes on 8 cores |
 
-The converter chunk took 1,368, 1,343 and 1,370 CPU-seconds at tt, slow and fast, 61 to 62 a clock period
-with its power-up counted. A mismatch sample of the gain bench runs three stage decks of 17 periods (eight
-warm-up, each configuration at each level once, one closing) and took about 24 CPU-minutes. With the ten
-samples that run came within a few minutes of CI's 120-minute limit, so CI no longer runs them: the bench
-declines a seeded run unless RADIX_MISMATCH is set, gain_solve_mismatch is pending again, and `make
-mismatch-gainsolve` runs the ten samples outside CI. The three stages of a sample carry one and the same
-mismatch draw, so a sample checks one draw, not three (Design failures, "Mismatch samples read once while
-the common mode settles"). The commits after 99581cc, which change this and the documentation, had no whole
-CI run of their own. Rows and budgets not met are listed with their reasons in `signoff/pending`.
+The converter chunk ran at 53 CPU-seconds a clock period at every corner, its power-up counted. A gain
+mismatch sample holds stages 1 to 3 in one deck, each stage's whole one-stage bench in a subcircuit of its
+own so that each takes its own draw, and reads each configuration at each level once after three warm-up
+samples. A sample took 18 to 20 CPU-minutes, and ten of them 191, so CI does not run them: the bench
+declines a seeded run unless RADIX_MISMATCH is set, and `make mismatch-gainsolve` runs them. On the nominal
+circuit the sample's single reads solve 0.13 points above the static blocks in stage 1 (+0.090 % against
+-0.039 %), because the first read of each configuration follows another configuration. CI's 80 minutes
+miss the 70 asked (signoff/pending, ci_time), and the landing CI of commit 9577843 took 64 minutes. Rows
+and budgets not met are listed with their reasons in `signoff/pending`.
 
 ## Blocks
 
@@ -107,6 +103,7 @@ The configurations of a calibrated stage are set by k and s:
 make sim       # whole converter at typical, one 16-sample chunk, prints its figures
 make test      # unit tests, then signoff run on every configuration in signoff/
 make crossed   # startup, offset, stability and settle at the crossed corners, outside CI
+make mismatch-gainsolve   # the ten gain mismatch samples at tt, outside CI
 ```
 
 The crossed corners (ss hot at 1.32 V, ff cold at 1.08 V, and each process against the other extreme of
