@@ -223,8 +223,8 @@ def stages_deck(preamble, sequence, vddd, period=PERIOD):
     """Stages 1 to 3 side by side on the same sequence, each in a subcircuit that holds the whole of its
     one-stage deck: supplies, phases, bias, ladder, sources, load and presets. Each stage_cal instance
     takes its own mismatch draw from the deck's seed, where one-stage decks of a sample repeat one draw."""
-    # A shared ladder and bias let the three stages move vcm and vcmi together in C and D, three times
-    # as far as one stage does in a converter, so nothing but the seed is shared.
+    # A shared ladder and bias would let the three stages move vcm and vcmi together in C and D, which the
+    # converter never does because it calibrates one stage at a time, so nothing but the seed is shared.
     benches = "\n".join(f""".subckt bench{stage}
 {supplies(period)}
 {stage_sources(stage, sequence, vddd, period)}
