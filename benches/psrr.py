@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from radix import figures, mismatch, spice, stagebench, waves  # noqa: E402
+from radix import figures, mismatch, spice, stagebench, stagedeck, waves  # noqa: E402
 
 # One warm-up sample, the gain pair (two levels of one digit), then near-full-scale residues of
 # alternating sign. 7 MHz against 20 MS/s moves the ripple 126 degrees a sample, so each sign is read
@@ -39,7 +39,7 @@ def device_path(name, model):
 
 
 def run(folder, preamble, vddd, ripple, setup="", saved=()):
-    deck = stagebench.sequence_deck(preamble, 1, SEQUENCE, vddd, ripple=ripple, setup=setup, saved=saved)
+    deck = stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, ripple=ripple, setup=setup, saved=saved)
     spice.run(deck, folder, "psrr")
     table = waves.read_wrdata(folder / "sequence.txt")
     vin, vout, _, _ = stagebench.residues(table, 1, len(SEQUENCE), vddd)
@@ -55,7 +55,7 @@ def difference(inner, pair):
 def case_shift(gain, quiet, rippled):
     """Peak input-referred shift over every ripple phase, per residue sign, in volts."""
     shifts = (np.asarray(rippled) - np.asarray(quiet)) / gain
-    phases = 2 * math.pi * stagebench.RIPPLE_FREQUENCY * stagebench.PERIOD * np.arange(len(SEQUENCE))
+    phases = 2 * math.pi * stagedeck.RIPPLE_FREQUENCY * stagedeck.PERIOD * np.arange(len(SEQUENCE))
     found = {}
     for sign in (1, -1):
         reads = [index for index in range(FIRST, len(SEQUENCE)) if np.sign(SEQUENCE[index][1]) == sign]

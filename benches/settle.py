@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from radix import figures, solve, spice, stagebench, waves  # noqa: E402
+from radix import figures, solve, spice, stagebench, stagedeck, waves  # noqa: E402
 
 # residues of at least half scale, both signs, in every configuration
 LEVELS = {"A": 0.35, "B": 0.35, "C": 0.15, "D": 0.15}
@@ -24,8 +24,8 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
     # every read falls on a point that ngspice computes
-    marks = stagebench.read_marks(1, len(READ), (2 * SPACING, SPACING, 0.0))
-    spice.run(stagebench.sequence_deck(preamble, 1, SEQUENCE, vddd, marks=marks), folder, "settle")
+    marks = stagedeck.read_marks(1, len(READ), (2 * SPACING, SPACING, 0.0))
+    spice.run(stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, marks=marks), folder, "settle")
     table = waves.read_wrdata(folder / "sequence.txt")
     tails = [stagebench.residues(table, 1, len(SEQUENCE), vddd, back=back)[1][:len(READ)]
              for back in (2 * SPACING, SPACING, 0.0)]

@@ -440,7 +440,7 @@ the next stage samples. Under the 10 ns step limit ngspice crossed the last 12 n
 curves between two such points reads up to about 100 uV off, and the extrapolation, which divides by the
 difference of two steps, turned that into most of the 0.110 % that slow read in D (0.0215 and 0.0763 %
 at the ff_cold and ss_bcs crossings). The settle deck now carries a source with a corner at every read
-time (stagebench.read_marks), which ngspice takes as breakpoints, so every read is a computed point. With
+time (stagedeck.read_marks), which ngspice takes as breakpoints, so every read is a computed point. With
 nothing else changed, ``signoff sim`` of settle at slow on 2026-12-21 read 0.0055 % worst and 0.193 mV of
 common-mode move, against 0.110 % and 0.229 mV before. The gain and supply decks read only at the end of
 amplify, 25 ps after the phase edge's breakpoint, where the points lie 10 ps before the read and 20 ps
@@ -474,6 +474,6 @@ one-stage deck held the ladder's vcm within 0.05 mV through the A and B reads, a
 the C and D reads. Over those reads the output common mode fell 3.7 mV in the one-stage deck and 11.2 mV
 with three stages on one ladder. Three stages in C and D at once on one ladder is not a state that the
 converter reaches, because the engine calibrates one stage at a time. Each stage's whole one-stage deck
-now sits in a subcircuit of its own (stagebench.stages_deck), so the stages share only the seed. Such a
+now sits in a subcircuit of its own (stagedeck.stages_deck), so the stages share only the seed. Such a
 deck costs about as much as the three decks it replaces (1,072 and 1,138 CPU-seconds for the shared first
 cut, against 328 to 376 for stage 1's deck alone, with the cores shared) and runs on one core.

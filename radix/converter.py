@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from radix import pipeline, spice, stagebench, waves
+from radix import pipeline, spice, stagedeck, waves
 
 RECORD = 64
 CYCLES = 7
@@ -12,7 +12,7 @@ WARMUP = 2
 LATENCY = 4
 AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
 DECISIONS = [f"d{stage}{side}" for stage in range(1, 7) for side in "hl"] + ["fh", "fm", "fl"]
-START = stagebench.START
+START = stagedeck.START
 # Steps of 2 ns let a Newton iterate at a clock edge overflow and stop the deck; 0.2 ns keeps every
 # step short beside the edges, with the decisions of 0.1 ns (Design failures, "Time step collapse at
 # the clock edges")
@@ -26,23 +26,23 @@ STAGE1 = ["v(xadc.r1p)", "v(xadc.r1n)", "v(xadc.x1.rst)"]
 
 
 def input_frequency():
-    return CYCLES / (RECORD * stagebench.PERIOD)
+    return CYCLES / (RECORD * stagedeck.PERIOD)
 
 
 def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS, reltol=RELTOL, step_limit=STEP_LIMIT):
     """Whole converter in configuration A converting samples chunk*record on of a coherent sine."""
     frequency = input_frequency()
     # the sine is advanced so that sample n of every chunk sees what it would in one long run
-    phase = 360 * frequency * chunk * record * stagebench.PERIOD % 360
-    stop = START + periods(record) * stagebench.PERIOD
-    first = START + WARMUP * stagebench.PERIOD
+    phase = 360 * frequency * chunk * record * stagedeck.PERIOD % 360
+    stop = START + periods(record) * stagedeck.PERIOD
+    first = START + WARMUP * stagedeck.PERIOD
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
     saved = " ".join(["v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e)"] + STAGE1
                      + [f"v({name})" for name in DECISIONS])
     measures = f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}\nrusage all"
     return f"""* whole converter, coherent sine
 {preamble}
-{stagebench.supplies(clock="converter")}
+{stagedeck.supplies(clock="converter")}
 vinp inpsrc 0 sin(0.6 {AMPLITUDE / 2:.6g} {frequency:.8g} {START:.6g} 0 {phase:.8g})
 rinp inpsrc vinp 50
 vinn innsrc 0 sin(0.6 {-AMPLITUDE / 2:.6g} {frequency:.8g} {START:.6g} 0 {phase:.8g})
@@ -52,7 +52,7 @@ rconfig config sel 100
 xadc vinp vinn refp refn clk 0 0 0 sel sel sel {" ".join(DECISIONS)} vdda vddd 0 adc
 {loads}
 .option reltol={reltol:g}
-{stagebench.transient(stop, step_limit, "convert.txt", saved, measures)}"""
+{stagedeck.transient(stop, step_limit, "convert.txt", saved, measures)}"""
 
 
 def run_chunk(preamble, vddd, chunk, folder):
@@ -80,7 +80,7 @@ def decisions(table, vddd, record=RECORD // CHUNKS):
         1: waves.crossings(time, table["v(xadc.phi1e)"], half, "fall"),
         0: waves.crossings(time, table["v(xadc.phi2e)"], half, "fall"),
     }
-    first = START + WARMUP * stagebench.PERIOD
+    first = START + WARMUP * stagedeck.PERIOD
     edges = falls[1][falls[1] > first][:record]
     if len(edges) < record:
         raise ValueError(f"{len(edges)} sampling edges for {record} samples")
@@ -90,7 +90,7 @@ def decisions(table, vddd, record=RECORD // CHUNKS):
         if stage > 1:
             when = waves.first_after(falls[stage % 2], when)
         # a decision is read in the middle of the amplify phase that uses it
-        read = when + stagebench.PERIOD / 4
+        read = when + stagedeck.PERIOD / 4
         names = [f"d{stage}h", f"d{stage}l"] if stage < 7 else ["fh", "fm", "fl"]
         for name in names:
             bits[name] = (waves.value_at(time, table[f"v({name})"], read) > half).astype(int)

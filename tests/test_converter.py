@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from radix import aperture, converter, stagebench
+from radix import aperture, converter, stagedeck
 
-PERIOD = stagebench.PERIOD
+PERIOD = stagedeck.PERIOD
 FREQUENCY = 2.1875e6
 AMPLITUDE = 0.377
 

@@ -3,25 +3,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from radix import solve, stagebench
+from radix import solve, stagebench, stagedeck
 
 
-def test_pwl_holds_and_steps():
-    text = stagebench.pwl([(0.0, 0.1), (1e-6, 0.1), (2e-6, 0.3)], edge=1e-9)
-    assert text == "pwl(0 0.1 2e-06 0.1 2.001e-06 0.3)"
-
-
-def synthetic(stage, samples, vin, vout, vddd=1.2, period=stagebench.PERIOD):
+def synthetic(stage, samples, vin, vout, vddd=1.2, period=stagedeck.PERIOD):
     """Phases and waveforms as a stage bench writes them, with known values per sample."""
-    time = np.arange(0, stagebench.START + (samples + 2) * period, 0.1e-9)
-    local = (time - stagebench.START) % period
-    running = time >= stagebench.START
+    time = np.arange(0, stagedeck.START + (samples + 2) * period, 0.1e-9)
+    local = (time - stagedeck.START) % period
+    running = time >= stagedeck.START
     phi1e = np.where(running & (local < period / 2 - 1.5e-9), vddd, 0.0)
     phi2e = np.where(running & (local >= period / 2) & (local < period - 1.5e-9), vddd, 0.0)
-    index = np.clip(np.floor((time - stagebench.START - (0 if stage % 2 else period / 2)) / period), 0, samples - 1)
+    index = np.clip(np.floor((time - stagedeck.START - (0 if stage % 2 else period / 2)) / period), 0, samples - 1)
     index = index.astype(int)
     # the residue of sample n is held in the half period after its sampling edge
-    late = np.clip(np.floor((time - stagebench.START - (period / 2 if stage % 2 else period)) / period), 0,
+    late = np.clip(np.floor((time - stagedeck.START - (period / 2 if stage % 2 else period)) / period), 0,
                    samples - 1).astype(int)
     table = {
         "time": time,
@@ -239,7 +234,7 @@ def test_toggle_errors_fail_on_a_missing_or_garbled_gain():
 
 
 def test_delta_deck_sets_every_configuration():
-    deck = stagebench.delta_deck("* nothing", 1.2)
+    deck = stagedeck.delta_deck("* nothing", 1.2)
     for config in solve.CONFIGS:
         assert f"print units{config.lower()}" in deck
     assert deck.count("alter vt12 dc = 1.2") == 3
@@ -265,26 +260,15 @@ def test_parse_prints_fails_on_an_empty_garbled_or_doubled_print(log):
         stagebench.parse_prints(log, ["supply_current"])
 
 
-@pytest.mark.parametrize("stage, cell", [(1, "stage_load"), (2, "stage_load"), (3, "stage_load_plain")])
-def test_load_is_the_next_stage_input_network(stage, cell):
-    deck = stagebench.sequence_deck("* nothing", stage, [("A", 0.16)], 1.2)
-    load = [line.split() for line in deck.splitlines() if line.startswith("xload")]
-    assert len(load) == 1 and load[0][-1] == cell
-    ports = (Path(__file__).resolve().parent.parent / "cells" / f"{cell}.spice").read_text().split("\n")[0].split()[2:]
-    assert len(load[0]) - 2 == len(ports)
-    # the next stage samples in this stage's amplify phase
-    assert load[0][1 + ports.index("ps")] == stagebench.phases(stage)[2]
-
-
 def test_common_mode_move_reads_the_last_window_of_amplify():
     table = synthetic(1, 4, [0.1] * 4, [0.2] * 4)
     time = table["time"]
     # common mode rising 1 mV/ns in the second half of every period, when stage 1 amplifies
-    local = (time - stagebench.START) % stagebench.PERIOD
-    ramp = np.where(local >= stagebench.PERIOD / 2, 1e6 * (local - stagebench.PERIOD / 2), 0.0)
-    ramp[time < stagebench.START] = 0.0
+    local = (time - stagedeck.START) % stagedeck.PERIOD
+    ramp = np.where(local >= stagedeck.PERIOD / 2, 1e6 * (local - stagedeck.PERIOD / 2), 0.0)
+    ramp[time < stagedeck.START] = 0.0
     for sample in (0, 2):
-        ramp = np.where(np.floor((time - stagebench.START) / stagebench.PERIOD) == sample, -ramp, ramp)
+        ramp = np.where(np.floor((time - stagedeck.START) / stagedeck.PERIOD) == sample, -ramp, ramp)
     table["v(outp)"] = table["v(outp)"] + ramp
     table["v(outn)"] = table["v(outn)"] + ramp
     moves = stagebench.common_mode_moves(table, 1, 4, 1.2, 8e-9)
@@ -302,37 +286,12 @@ def test_common_mode_move_fails_outside_the_record():
         stagebench.common_mode_moves(table, 1, 2, 1.2, 8e-9)
 
 
-def test_sequence_deck_sets_up_before_the_run_and_writes_the_extra_vectors():
-    deck = stagebench.sequence_deck("* nothing", 1, [("A", 0.16)], 1.2, setup="alter @n.x.n1[delvto] = 0.001",
-                                    saved=("v(xdut.sump)",))
-    lines = deck.splitlines()
-    assert lines.index("alter @n.x.n1[delvto] = 0.001") == lines.index("run") - 1
-    written = next(line for line in lines if line.startswith("wrdata")).split()
-    assert written[2:] == list(stagebench.SEQUENCE_VECTORS) + ["v(xdut.sump)"]
-    plain = stagebench.sequence_deck("* nothing", 1, [("A", 0.16)], 1.2).splitlines()
-    assert plain[plain.index("run") - 1].startswith("optran")
-
-
 def test_read_times_fall_before_the_next_stage_samples():
     table = synthetic(1, 4, [0.1] * 4, [0.0] * 4)
     edges, reads = stagebench.read_times(table, 1, 4, 1.2)
     assert len(edges) == len(reads) == 4
     # stage 1 samples on phi1e's fall and its residue is read just before phi2e falls, half a period on
-    assert reads - edges == pytest.approx(np.full(4, stagebench.PERIOD / 2 - 50e-12), abs=0.2e-9)
-
-
-def test_ladder_taps_are_held_through_the_power_up_only():
-    bench = stagebench.supplies().splitlines()
-    whole = stagebench.supplies(clock="converter").splitlines()
-    for name, fraction in stagebench.TAPS.items():
-        assert f"spreset{name} {name} preset{name} preset 0 presetswitch" in bench
-        assert f"spreset{name} xadc.{name} preset{name} preset 0 presetswitch" in whole
-        assert f"bpreset{name} preset{name} 0 v = v(refn) + {fraction:g} * (v(refp) - v(refn))" in bench
-    assert stagebench.TAPS["vcm"] == 0.5 and stagebench.TAPS["t65"] - stagebench.TAPS["t55"] == 0.25
-    # released well before the first clock edge
-    control = next(line for line in bench if line.startswith("vpreset")).split("(")[1].split()
-    assert float(control[0]) == 1 and float(control[1]) == 0
-    assert float(control[2].rstrip("n")) * 1e-9 + 2e-9 < stagebench.START / 2
+    assert reads - edges == pytest.approx(np.full(4, stagedeck.PERIOD / 2 - 50e-12), abs=0.2e-9)
 
 
 ONCE_GAIN = {"A": 1.95, "B": 1.90, "C": 1.23, "D": 1.22}
@@ -447,22 +406,22 @@ def stages_record(figures):
     sequence = stagebench.ONCE_SEQUENCE
     vin = [level for _, level in sequence]
     table = {}
-    for stage in stagebench.STAGES:
+    for stage in stagedeck.STAGES:
         amplifier, parasitic, mode = figures[stage]
         gain = {name: solve.config_gain(name, amplifier, parasitic, ONCE_DELTA) for name in solve.CONFIGS}
         single = synthetic(stage, len(sequence), vin, [gain[config] * level - 0.4 for config, level in sequence])
-        drift = mode - 0.6 + 2e-3 * (single["time"] - stagebench.START) / stagebench.PERIOD
+        drift = mode - 0.6 + 2e-3 * (single["time"] - stagedeck.START) / stagedeck.PERIOD
         single["v(outp)"] = single["v(outp)"] + drift
         single["v(outn)"] = single["v(outn)"] + drift
         table["time"] = single["time"]
-        for own, bare in zip(stagebench.vectors(stagebench.bench_prefix(stage)), stagebench.vectors()):
+        for own, bare in zip(stagedeck.vectors(stagedeck.bench_prefix(stage)), stagedeck.vectors()):
             table[own] = single[bare]
     return table
 
 
 @pytest.mark.parametrize("order", [(1, 2, 3), (3, 1, 2)])
 def test_measure_stages_once_reads_each_stage_from_its_own_vectors(monkeypatch, tmp_path, order):
-    figures = {stage: STAGE_FIGURES[source] for stage, source in zip(stagebench.STAGES, order)}
+    figures = {stage: STAGE_FIGURES[source] for stage, source in zip(stagedeck.STAGES, order)}
     table = stages_record(figures)
     decks = []
     monkeypatch.setattr(stagebench.spice, "run", lambda deck, *args: decks.append(deck) or "")
@@ -470,7 +429,7 @@ def test_measure_stages_once_reads_each_stage_from_its_own_vectors(monkeypatch, 
     monkeypatch.setattr(stagebench.waves, "read_wrdata", lambda path: table)
 
     found = stagebench.measure_stages_once(tmp_path, None, None, ONCE_DELTA, 1.2)
-    assert sorted(found) == list(stagebench.STAGES)
+    assert sorted(found) == list(stagedeck.STAGES)
     for stage, (amplifier, parasitic, mode) in figures.items():
         gain = {name: solve.config_gain(name, amplifier, parasitic, ONCE_DELTA) for name in solve.CONFIGS}
         assert found[stage]["gains"] == pytest.approx(gain, abs=1e-9)
@@ -498,9 +457,9 @@ def test_measure_stages_once_fails_on_a_missing_vector(monkeypatch, tmp_path, mi
 
 
 def test_stages_deck_holds_each_stage_deck_whole_in_its_own_subcircuit():
-    lines = stagebench.stages_deck("* nothing", stagebench.ONCE_SEQUENCE, 1.2).splitlines()
-    for stage in stagebench.STAGES:
-        alone = stagebench.sequence_deck("* nothing", stage, stagebench.ONCE_SEQUENCE, 1.2).splitlines()
+    lines = stagedeck.stages_deck("* nothing", stagebench.ONCE_SEQUENCE, 1.2).splitlines()
+    for stage in stagedeck.STAGES:
+        alone = stagedeck.sequence_deck("* nothing", stage, stagebench.ONCE_SEQUENCE, 1.2).splitlines()
         body = alone[alone.index("* nothing") + 1:alone.index(".option rshunt=1e10 klu")]
         begin = lines.index(f".subckt bench{stage}")
         assert lines[begin + 1:begin + 1 + len(body)] == body
@@ -519,14 +478,9 @@ def test_stages_deck_holds_each_stage_deck_whole_in_its_own_subcircuit():
     # one analysis, writing every stage's vectors under its own subcircuit
     assert sum(line.startswith(".tran ") for line in lines) == 1
     written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
-    assert written == [vector for stage in stagebench.STAGES
-                       for vector in stagebench.vectors(f"xbench{stage}.")]
+    assert written == [vector for stage in stagedeck.STAGES
+                       for vector in stagedeck.vectors(f"xbench{stage}.")]
     assert "v(xbench2.outp)" in written and "v(xbench3.phi2e)" in written
-
-
-def test_vectors_carry_the_prefix():
-    assert stagebench.vectors() == stagebench.SEQUENCE_VECTORS
-    assert stagebench.vectors("xbench1.")[:3] == ("v(xbench1.inp)", "v(xbench1.inn)", "v(xbench1.outp)")
 
 
 def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
@@ -544,7 +498,7 @@ def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
     def once(*args):
         called.append(("once", "stages 1 to 3"))
         return {stage: {**stagebench.solved(gain, delta), "common_mode": (0.57 + 0.01 * stage, 0.59)}
-                for stage in stagebench.STAGES}
+                for stage in stagedeck.STAGES}
 
     def whole(stage, *args):
         called.append(("whole", stage))
@@ -574,7 +528,7 @@ def test_gainsolve_runs_a_mismatch_sample_once(monkeypatch, capsys, tmp_path):
     # one deck for the three stages, and the same lines for each as from three decks
     assert called == [("once", "stages 1 to 3")]
     assert "error_pct = 0.00000" in out
-    for stage in stagebench.STAGES:
+    for stage in stagedeck.STAGES:
         assert f"stage {stage}: output common mode {570 + 10 * stage:.1f} mV at the first read" in out
         for start in ("gains A", "R_AB", "solved"):
             assert f"stage {stage}: {start}" in out
@@ -595,18 +549,18 @@ def test_gainsolve_declines_a_mismatch_sample_in_ci(monkeypatch, capsys, tmp_pat
     assert stop.value.code != 0
 
 
-def bench_phases(period=stagebench.PERIOD, samples=4, vddd=1.2, step=1e-12):
+def bench_phases(period=stagedeck.PERIOD, samples=4, vddd=1.2, step=1e-12):
     """The bench's early phases as their pulse sources draw them, trapezoids on a 1 ps grid."""
-    time = np.arange(0, stagebench.START + (samples + 2) * period, step)
-    width = stagebench.early_width(period)
-    edge = stagebench.EDGE
+    time = np.arange(0, stagedeck.START + (samples + 2) * period, step)
+    width = stagedeck.early_width(period)
+    edge = stagedeck.EDGE
 
     def pulse(delay):
         local = (time - delay) % period
         shape = np.interp(local, [0, edge, edge + width, 2 * edge + width, period], [0, 1, 1, 0, 0])
         return vddd * np.where(time >= delay, shape, 0.0)
 
-    return {"time": time, "v(phi1e)": pulse(stagebench.START), "v(phi2e)": pulse(stagebench.START + period / 2)}
+    return {"time": time, "v(phi1e)": pulse(stagedeck.START), "v(phi2e)": pulse(stagedeck.START + period / 2)}
 
 
 @pytest.mark.parametrize("stage", [1, 2])
@@ -614,27 +568,8 @@ def test_read_marks_match_the_reads_on_the_bench_phases(stage):
     table = bench_phases()
     for back in (0.0, 4e-9):
         _, reads = stagebench.read_times(table, stage, 4, 1.2, back=back)
-        marks = stagebench.read_marks(stage, 4, (back,))
+        marks = stagedeck.read_marks(stage, 4, (back,))
         assert np.array(marks) == pytest.approx(reads, abs=2e-12)
     # the marks of several backs come sorted, the earliest first
-    both = stagebench.read_marks(stage, 2, (0.0, 8e-9))
+    both = stagedeck.read_marks(stage, 2, (0.0, 8e-9))
     assert both == sorted(both) and both[1] - both[0] == pytest.approx(8e-9)
-
-
-def test_mark_source_puts_a_corner_at_every_mark():
-    text = stagebench.mark_source([3e-7, 1e-7, 1e-7])
-    source = text.splitlines()[0]
-    assert source == "vmark mark 0 pwl(0 0 1e-07 1 3e-07 0)"
-    assert stagebench.mark_source([]) == ""
-    with pytest.raises(ValueError):
-        stagebench.mark_source([0.0, 1e-7])
-    deck = stagebench.sequence_deck("* nothing", 1, [("A", 0.16)], 1.2, marks=[1e-7])
-    assert "vmark mark 0 pwl(0 0 1e-07 1)" in deck.splitlines()
-
-
-@pytest.mark.parametrize("stage", [1, 3])
-def test_sequence_deck_holds_the_amplifier_cmfb_at_its_refresh_level_through_the_power_up(stage):
-    lines = stagebench.sequence_deck("* nothing", stage, [("A", 0.16)], 1.2).splitlines()
-    assert f"spresetcmfb xdut.xota.cmfb ib{stage} preset 0 presetswitch" in lines
-    # the same switch control as the ladder's taps, released before the first clock
-    assert any(line.startswith("vpreset preset 0 pulse(1 0 10n") for line in lines)
