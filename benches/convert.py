@@ -24,8 +24,8 @@ def main():
     # RADIX_WORKERS caps the simulations run side by side, for runs that share the cores
     workers = int(os.environ.get("RADIX_WORKERS", 3 + count))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {stage: pool.submit(stagebench.measure_stage, stage, folder / f"stage{stage}",
-                                   header, netlist, delta, vddd, extra=False) for stage in (1, 2, 3)}
+        jobs = {stage: pool.submit(stagebench.measure_stage_once, stage, folder / f"stage{stage}",
+                                   header, netlist, delta, vddd) for stage in (1, 2, 3)}
         # the converter chunks run beside the three stage benches
         chunks = [pool.submit(converter.run_chunk, preamble, vddd, chunk, folder / f"adc{chunk}")
                   for chunk in range(count)]
@@ -44,10 +44,13 @@ def main():
               f"A {found['solution'].amplifier_gain:.1f}, x {found['solution'].parasitic:.3f}")
 
     # decisions, stage 1 openings and residues of every chunk
-    segments, edge_inputs, residues, bit_parts = [], [], [], []
+    segments, edge_inputs, residues, bit_parts, moves, summing = [], [], [], [], [], []
     for chunk in range(count):
         table = waves.read_wrdata(folder / f"adc{chunk}" / "convert.txt")
         edges, bits = converter.decisions(table, vddd)
+        ladder = converter.ladder(table)
+        moves.append(stagebench.reference_move(ladder, edges))
+        summing.append(waves.value_at(ladder["time"], ladder["v(vcmi)"], edges))
         opens, residue = converter.stage1_record(table, vddd, edges)
         signal = table["v(vinp)"] - table["v(vinn)"]
         segments.append((table["time"], signal, opens))
@@ -63,6 +66,10 @@ def main():
     print(f"stage 1 residue fit: gain {gain:.5f}, dac {dac:.5f} V, offset {1e3 * offset:+.3f} mV")
     print(f"aperture_ps = {1e12 * delay:.1f}")
     print(f"stage1_fit_mv = {1e3 * left:.4f}")
+
+    summing = np.concatenate(summing)
+    print(f"vcmi over the recorded samples: {1e3 * summing.min():.2f} to {1e3 * summing.max():.2f} mV")
+    print(f"reference_move_mv = {1e3 * max(moves):.4f}")
 
     calibrated = converter.codes(bits, solved)
     print(f"ideal_rms_lsb = {pipeline.rms_difference(calibrated, pipeline.ideal_code(vin)):.4f}")

@@ -12,12 +12,7 @@ def main():
     # A mismatch sample runs the static sequence only, each level read once (stagebench.ONCE), with the
     # three stages in one deck so that each takes its own draw; the memory blocks and the toggled runs
     # belong to the corners. RADIX_SWEEP runs the whole bench.
-    seeded = bool(os.environ.get("SIGNOFF_SEED"))
-    if seeded and not (os.environ.get("RADIX_MISMATCH") or os.environ.get("RADIX_SWEEP")):
-        # ten samples at about 25 CPU-minutes each took CI to the edge of its 120-minute limit
-        print("gainsolve: mismatch samples run outside CI (make mismatch-gainsolve); see signoff/pending")
-        sys.exit(1)
-    sample = seeded and not os.environ.get("RADIX_SWEEP")
+    sample = bool(os.environ.get("SIGNOFF_SEED")) and not os.environ.get("RADIX_SWEEP")
     header, netlist, folder = spice.environment()
     vddd = float(os.environ["SIGNOFF_VDDD"])
 
@@ -39,10 +34,11 @@ def main():
               f"A {found['solution'].amplifier_gain:.2f}, x {found['solution'].parasitic:.3f}")
         print(f"stage {stage}: solved {found['solution'].gain:.6f}, direct {found['direct']:.6f}, "
               f"error {found['error_pct']:+.4f} %")
+        first, last = found["common_mode"]
+        print(f"stage {stage}: output common mode {1e3 * first:.2f} mV at the first read, "
+              f"{1e3 * last:.2f} mV at the last, moved {1e3 * (last - first):+.3f} mV")
+        print(f"stage {stage}: vcm, t55 and t65 at most {1e3 * found['reference_move']:.3f} mV from idle over the reads")
         if sample:
-            first, last = found["common_mode"]
-            print(f"stage {stage}: output common mode {1e3 * first:.1f} mV at the first read, "
-                  f"{1e3 * last:.1f} mV at the last")
             continue
         toggled = ", ".join(f"{name} {found['toggled'][name]:.6f}" for name in solve.CONFIGS)
         print(f"stage {stage}: toggled gains {toggled}, A and B at most {found['toggle_pct']:.4f} % from static")
@@ -51,6 +47,8 @@ def main():
         memory = ", ".join(f"{name} {100 * found['memory'][name]:+.4f}" for name in solve.CONFIGS)
         print(f"stage {stage}: memory (% of the previous residue) {memory}")
     print(f"error_pct = {figures.worst_magnitude(found['error_pct'] for found in stages.values()):.5f}")
+    print(f"reference_move_mv = {1e3 * max(found['reference_move'] for found in stages.values()):.4f}")
+    print(f"cm_drift_mv = {1e3 * figures.worst_magnitude(found['common_mode'][1] - found['common_mode'][0] for found in stages.values()):.4f}")
     if not sample:
         print(f"memory_pct = {100 * figures.worst_magnitude(value for found in stages.values() for value in found['memory'].values()):.5f}")
         print(f"toggle_pct = {figures.worst_magnitude(found['toggle_pct'] for found in stages.values()):.5f}")

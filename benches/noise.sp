@@ -55,7 +55,7 @@ vsupd supd 0 {vddd}
 rsupd supd supd_r 1
 lsupd supd_r vddd 1n
 
-* common mode, phases at amplify and bias sink
+* common mode, references, phases at amplify and bias sink
 vcmsrc vcmsrc 0 0.6
 rvcm vcmsrc vcm 100
 vcmisrc vcmi 0 {vcmi}
@@ -66,7 +66,9 @@ xmref nref nref 0 0 sg13_lv_nmos w=8u l=4u
 xmsink ib nref 0 0 sg13_lv_nmos w=8u l=4u
 
 * amplifier and network
-xdut inp inn op on vcm ib phi1 phi2 vdda 0 ota_cal
+vrefp refp 0 0.8
+vrefn refn 0 0.4
+xdut inp inn op on refp refn ib phi1 phi2 vdda 0 ota_cal
 vtest zerop vcm dc 0 ac 1
 xhp op inn zerop vcmi vddd half
 xhn on inp vcm vcmi vddd half

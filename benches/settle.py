@@ -17,6 +17,8 @@ SEQUENCE = READ + [("A", LEVELS["A"])]
 SPACING = 4e-9
 # the common mode's move over the same 8 ns
 WINDOW = 2 * SPACING
+# the common-mode loop's control and its refresh level
+LOOP = ("v(xdut.xota.cmfb)", "v(ib1)")
 
 
 def main():
@@ -25,7 +27,7 @@ def main():
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
     # every read falls on a point that ngspice computes
     marks = stagedeck.read_marks(1, len(READ), (2 * SPACING, SPACING, 0.0))
-    spice.run(stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, marks=marks), folder, "settle")
+    spice.run(stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, marks=marks, saved=LOOP), folder, "settle")
     table = waves.read_wrdata(folder / "sequence.txt")
     tails = [stagebench.residues(table, 1, len(SEQUENCE), vddd, back=back)[1][:len(READ)]
              for back in (2 * SPACING, SPACING, 0.0)]
@@ -43,7 +45,15 @@ def main():
         by_config[name] = max(by_config.get(name, 0.0), abs(float(move)))
     print("output common mode's move over the last 8 ns of amplify: "
           + ", ".join(f"{name} {1e3 * by_config[name]:.4f} mV" for name in solve.CONFIGS))
+    _, reads = stagebench.read_times(table, 1, len(SEQUENCE), vddd)
+    reads = reads[FIRST:len(READ)]
+    mode = stagebench.common_mode_at(table, reads)
+    control = waves.value_at(table["time"], table[LOOP[0]] - table[LOOP[1]], reads)
+    print(f"output common mode {1e3 * mode[0]:.2f} mV at the first read, {1e3 * mode[-1]:.2f} mV at the last, "
+          f"moved {1e3 * (mode[-1] - mode[0]):+.3f} mV; cmfb {1e3 * control[-1]:+.2f} mV from the ib diode")
     print(f"error_pct = {max(worst.values()):.5f}")
+    print(f"cm_drift_mv = {1e3 * abs(mode[-1] - mode[0]):.4f}")
+    print(f"cm_offset_mv = {1e3 * (mode[-1] - 0.6):.3f}")
     print(f"cm_move_mv = {1e3 * figures.worst_magnitude(moves):.5f}")
     print(f"CPU seconds of this bench's simulations: {spice.bench_cpu_seconds():.0f}")
 

@@ -58,14 +58,16 @@ ldsup d1 vddd 1n
 rphi1 0 phi1 200
 rphi2 vddd phi2 200
 rvcm vcmsrc vcm 100
+vrefp refp 0 0.8
+vrefn refn 0 0.4
 iref vdda nref {ibias}
 xmref nref nref 0 0 sg13_lv_nmos w=8u l=4u
 xmsink ib nref 0 0 sg13_lv_nmos w=8u l=4u
 
 .if (plain == 1)
-xdut inp inn op on vcm ib phi1 phi2 vdda 0 ota_plain
+xdut inp inn op on refp refn ib phi1 phi2 vdda 0 ota_plain
 .else
-xdut inp inn op on vcm ib phi1 phi2 vdda 0 ota_cal
+xdut inp inn op on refp refn ib phi1 phi2 vdda 0 ota_cal
 .endif
 xhp bp inn vcm vcmisrc vlowsrc half nf={nf} ns={ns} nl={nl} ncmp={ncmp}
 xhn bn inp vcm vcmisrc vlowsrc half nf={nf} ns={ns} nl={nl} ncmp={ncmp}

@@ -1,4 +1,4 @@
-.subckt mdac_cal vinp vinn sump sumn outp outn refp refn vcm vcmi rst t12 t3 t4 p12 p3 p4 c1i c1ib c1o c1ob c1z c1zb
+.subckt mdac_cal vinp vinn sump sumn outp outn refp refn vcmi rst t12 t3 t4 p12 p3 p4 c1i c1ib c1o c1ob c1z c1zb
 + c2i c2ib c2z c2zb c2dp c2dpb c2dm c2dmb c3i c3ib c3o c3ob c4i c4ib c4z c4zb c4dp c4dpb c4dm c4dmb vddd vss
 
 * p half: c1 and c2 of four units, c3 and c4 of one unit (cu = 50 fF)
@@ -19,17 +19,14 @@ xtop3p top3p t3 sump vss sg13_lv_nmos w=2u l=0.13u ; one unit
 xtop4p top4p t4 sump vss sg13_lv_nmos w=2u l=0.13u
 xresetp sump rst vcmi vss sg13_lv_nmos w=2u l=0.13u ; opens first, bottom-plate sampling
 
-* bottom plates; mid-rail levels need boosted gates at 1.08 V
+* bottom plates; mid-rail signals need boosted gates at 1.08 V
 xin1p vinp bot1p c1i c1ib vddd vss bootsw
 xfb1p outp bot1p c1o c1ob vddd vss bootsw
-xzero1p vcm bot1p c1z c1zb vddd vss bootsw
 xin2p vinp bot2p c2i c2ib vddd vss bootsw
-xzero2p vcm bot2p c2z c2zb vddd vss bootsw
 xin3p vinp bot3p c3i c3ib vddd vss bootsw
 xfb3p outp bot3p c3o c3ob vddd vss bootsw
 xpark3p bot3p t12 refn vss sg13_lv_nmos w=1u l=0.13u ; refn outside b, also its level in d
 xin4p vinp bot4p c4i c4ib vddd vss bootsw
-xzero4p vcm bot4p c4z c4zb vddd vss bootsw
 
 * reference switches, p side: +1 takes refp
 xrefp2p bot2p c2dpb refp vddd sg13_lv_pmos w=4u l=0.13u ; refp at 0.8 V gives the pmos 0.8 V of gate drive
@@ -69,17 +66,14 @@ xtop3n top3n t3 sumn vss sg13_lv_nmos w=2u l=0.13u ; one unit
 xtop4n top4n t4 sumn vss sg13_lv_nmos w=2u l=0.13u
 xresetn sumn rst vcmi vss sg13_lv_nmos w=2u l=0.13u ; opens first, bottom-plate sampling
 
-* bottom plates; mid-rail levels need boosted gates at 1.08 V
+* bottom plates; mid-rail signals need boosted gates at 1.08 V
 xin1n vinn bot1n c1i c1ib vddd vss bootsw
 xfb1n outn bot1n c1o c1ob vddd vss bootsw
-xzero1n vcm bot1n c1z c1zb vddd vss bootsw
 xin2n vinn bot2n c2i c2ib vddd vss bootsw
-xzero2n vcm bot2n c2z c2zb vddd vss bootsw
 xin3n vinn bot3n c3i c3ib vddd vss bootsw
 xfb3n outn bot3n c3o c3ob vddd vss bootsw
 xpark3n bot3n p12 refp vddd sg13_lv_pmos w=2u l=0.13u ; refp outside b, also its level in d
 xin4n vinn bot4n c4i c4ib vddd vss bootsw
-xzero4n vcm bot4n c4z c4zb vddd vss bootsw
 
 * reference switches, n side: +1 takes refn
 xrefp2n bot2n c2dmb refp vddd sg13_lv_pmos w=4u l=0.13u ; refp at 0.8 V gives the pmos 0.8 V of gate drive
@@ -98,4 +92,15 @@ xpark4n bot4n t4 refp vddd sg13_lv_pmos w=2u l=0.13u
 cwsumn sumn vss 3f ; wire
 cwoutn outn vss 5f ; wire
 cwtopn top12n vss 2f ; wire
+
+* zero levels and c1's reset: each pair of plates shorted across the halves
+* A switch that closes on vcm takes charge from the ladder's 10 kohm tap every period (a bootstrapped
+* one about 27 fC), so vcm and the taps drooped with the configuration and the decisions. Shorting the
+* halves' plates gives the same zero difference with no reference at all.
+xzero1n bot1p c1z bot1n vss sg13_lv_nmos w=8u l=0.13u ; 8 kohm at mid-rail at slow, settles c1 in the sampling phase
+xzero1p bot1p c1zb bot1n vddd sg13_lv_pmos w=8u l=0.13u ; equal to the nmos, so their charges cancel
+xzero2n bot2p c2z bot2n vss sg13_lv_nmos w=10u l=0.13u ; 6.5 kohm at slow, half per side as xrefn2p
+xzero2p bot2p c2zb bot2n vddd sg13_lv_pmos w=10u l=0.13u ; equal to the nmos
+xzero4n bot4p c4z bot4n vss sg13_lv_nmos w=6u l=0.13u ; about 11 kohm at slow, below c4's reference switches
+xzero4p bot4p c4zb bot4n vddd sg13_lv_pmos w=6u l=0.13u ; equal to the nmos
 .ends

@@ -1,4 +1,4 @@
-.subckt ota_cal inp inn outp outn vcm ib phi1 phi2 vdda vss
+.subckt ota_cal inp inn outp outn refp refn ib phi1 phi2 vdda vss
 
 * bias and tail
 xmbias ib ib vdda vdda sg13_lv_pmos w=10u l=0.25u ng=2 ; 2 uA/um at 20 uA, l shared by every pmos mirror
@@ -25,8 +25,9 @@ xccp zp outp cap_cmim w=11.5u l=11.5u ; 200 fF for 145 MHz crossover in configur
 xccn zn outn cap_cmim w=11.5u l=11.5u ; matches xccp
 
 * common-mode sense and refresh
-* the refresh caps charge between vcm and the ib diode, so the load sources
-* carry their mirrored current when the outputs rest at vcm
+* The refresh caps charge from refp (p side) and refn (n side) to the ib diode, whose mean is the
+* ladder's vcm. Charged from vcm itself they drew about 1 fC a period from its 10 kohm tap for each
+* mV of output common mode off vcm.
 xcsp outp cmfb cap_cmim w=6.2u l=6.2u ; 60 fF, a third of the 180 fF of source gates it senses against
 xcsn outn cmfb cap_cmim w=6.2u l=6.2u ; matches xcsp
 xcrp topp botp cap_cmim w=6.2u l=6.2u ; equal to xcsp, halves the error each period
@@ -49,8 +50,8 @@ xsa1n topp phi2 outp vss sg13_lv_nmos w=5u l=0.13u ; 28 kohm as a gate at mid-ra
 xsa1p topp phi2b outp vdda sg13_lv_pmos w=5u l=0.13u ; equal to the nmos
 xsa2n botp phi2 cmfb vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
 xsa2p botp phi2b cmfb vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
-xsa3n topp phi1 vcm vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
-xsa3p topp phi1b vcm vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
+xsa3n topp phi1 refp vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
+xsa3p topp phi1b refp vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
 xsa4n botp phi1 ib vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
 xsa4p botp phi1b ib vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
 
@@ -59,8 +60,8 @@ xsb1n topn phi2 outn vss sg13_lv_nmos w=5u l=0.13u ; as xsa1n
 xsb1p topn phi2b outn vdda sg13_lv_pmos w=5u l=0.13u ; as xsa1p
 xsb2n botn phi2 cmfb vss sg13_lv_nmos w=5u l=0.13u ; as xsa2n
 xsb2p botn phi2b cmfb vdda sg13_lv_pmos w=5u l=0.13u ; as xsa2p
-xsb3n topn phi1 vcm vss sg13_lv_nmos w=5u l=0.13u ; as xsa3n
-xsb3p topn phi1b vcm vdda sg13_lv_pmos w=5u l=0.13u ; as xsa3p
+xsb3n topn phi1 refn vss sg13_lv_nmos w=5u l=0.13u ; as xsa3n
+xsb3p topn phi1b refn vdda sg13_lv_pmos w=5u l=0.13u ; as xsa3p
 xsb4n botn phi1 ib vss sg13_lv_nmos w=5u l=0.13u ; as xsa4n
 xsb4p botn phi1b ib vdda sg13_lv_pmos w=5u l=0.13u ; as xsa4p
 

@@ -1,4 +1,4 @@
-.subckt ota_plain inp inn outp outn vcm ib phi1 phi2 vdda vss
+.subckt ota_plain inp inn outp outn refp refn ib phi1 phi2 vdda vss
 
 * bias and tail
 xmbias ib ib vdda vdda sg13_lv_pmos w=5u l=0.25u ng=1 ; 2 uA/um at 10 uA, as in ota_cal
@@ -25,8 +25,9 @@ xccp zp outp cap_cmim w=9u l=9u ; 120 fF for about 45 MHz crossover
 xccn zn outn cap_cmim w=9u l=9u ; matches xccp
 
 * common-mode sense and refresh
-* the refresh caps charge between vcm and the ib diode, so the load sources
-* carry their mirrored current when the outputs rest at vcm
+* The refresh caps charge from refp (p side) and refn (n side) to the ib diode, whose mean is the
+* ladder's vcm. Charged from vcm itself they drew about 1 fC a period from its 10 kohm tap for each
+* mV of output common mode off vcm.
 xcsp outp cmfb cap_cmim w=2.5u l=2.5u ; 10 fF against a 0.15 pF load
 xcsn outn cmfb cap_cmim w=2.5u l=2.5u ; matches xcsp
 xcrp topp botp cap_cmim w=2.5u l=2.5u ; equal to xcsp, corrects half the error per cycle
@@ -45,8 +46,8 @@ xsa1n topp phi2 outp vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size, 30 fF needs
 xsa1p topp phi2b outp vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos to balance injection
 xsa2n botp phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size
 xsa2p botp phi2b cmfb vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos
-xsa3n topp phi1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size
-xsa3p topp phi1b vcm vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos
+xsa3n topp phi1 refp vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size
+xsa3p topp phi1b refp vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos
 xsa4n botp phi1 ib vss sg13_lv_nmos w=0.5u l=0.13u ; minimum size
 xsa4p botp phi1b ib vdda sg13_lv_pmos w=1u l=0.13u ; twice the nmos
 
@@ -55,8 +56,8 @@ xsb1n topn phi2 outn vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa1n
 xsb1p topn phi2b outn vdda sg13_lv_pmos w=1u l=0.13u ; as xsa1p
 xsb2n botn phi2 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa2n
 xsb2p botn phi2b cmfb vdda sg13_lv_pmos w=1u l=0.13u ; as xsa2p
-xsb3n topn phi1 vcm vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa3n
-xsb3p topn phi1b vcm vdda sg13_lv_pmos w=1u l=0.13u ; as xsa3p
+xsb3n topn phi1 refn vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa3n
+xsb3p topn phi1b refn vdda sg13_lv_pmos w=1u l=0.13u ; as xsa3p
 xsb4n botn phi1 ib vss sg13_lv_nmos w=0.5u l=0.13u ; as xsa4n
 xsb4p botn phi1b ib vdda sg13_lv_pmos w=1u l=0.13u ; as xsa4p
 .ends

@@ -39,8 +39,6 @@ xhold12p top12p sampleb vcmi vss sg13_lv_nmos w=1u l=0.13u ; as mdac_cal, holds 
 
 * the plates' other switches, for their junctions
 xfb1p vcm vss bot1p vss sg13_lv_nmos w=8u l=0.13u ng=4 ; switch of bootsw
-xzero1p vcm vss bot1p vss sg13_lv_nmos w=8u l=0.13u ng=4 ; switch of bootsw
-xzero2p vcm vss bot2p vss sg13_lv_nmos w=8u l=0.13u ng=4 ; switch of bootsw
 xrefp2p bot2p vddd refp vddd sg13_lv_pmos w=4u l=0.13u ; as mdac_cal
 xrefn2p bot2p vss refn vss sg13_lv_nmos w=2u l=0.13u ; as mdac_cal
 xpark1p bot1p idle refn vss sg13_lv_nmos w=1u l=0.13u ; as mdac_cal
@@ -72,8 +70,6 @@ xhold12n top12n sampleb vcmi vss sg13_lv_nmos w=1u l=0.13u ; as mdac_cal, holds 
 
 * the plates' other switches, for their junctions
 xfb1n vcm vss bot1n vss sg13_lv_nmos w=8u l=0.13u ng=4 ; switch of bootsw
-xzero1n vcm vss bot1n vss sg13_lv_nmos w=8u l=0.13u ng=4 ; switch of bootsw
-xzero2n vcm vss bot2n vss sg13_lv_nmos w=8u l=0.13u ng=4 ; switch of bootsw
 xrefp2n bot2n vddd refp vddd sg13_lv_pmos w=4u l=0.13u ; as mdac_cal
 xrefn2n bot2n vss refn vss sg13_lv_nmos w=2u l=0.13u ; as mdac_cal
 xpark1n bot1n running refp vddd sg13_lv_pmos w=2u l=0.13u ; as mdac_cal
@@ -81,6 +77,12 @@ xpark2n bot2n running refp vddd sg13_lv_pmos w=2u l=0.13u ; as mdac_cal
 
 cwsumn sumn vss 3f ; wire
 cwtopn top12n vss 2f ; wire
+
+* zero and reset shorts across the halves, open in a, for their junctions
+xzero1n bot1p vss bot1n vss sg13_lv_nmos w=8u l=0.13u ; as mdac_cal
+xzero1p bot1p vddd bot1n vddd sg13_lv_pmos w=8u l=0.13u ; as mdac_cal
+xzero2n bot2p vss bot2n vss sg13_lv_nmos w=10u l=0.13u ; as mdac_cal
+xzero2p bot2p vddd bot2n vddd sg13_lv_pmos w=10u l=0.13u ; as mdac_cal
 
 xcmphigh vinp vinn t65 t55 latch dh dhb vdda vss cmp
 xcmplow vinp vinn t55 t65 latch dl dlb vdda vss cmp

@@ -23,6 +23,9 @@ FALLBACK_LIMIT = 0.1e-9
 RELTOL = 1e-3
 # stage 1 residue and the control that opens its summing-node switch
 STAGE1 = ["v(xadc.r1p)", "v(xadc.r1n)", "v(xadc.x1.rst)"]
+# the ladder's pins and the taps that the stages share, and the summing-node level
+LADDER = {"v(refp)": "v(refp)", "v(refn)": "v(refn)", "v(vcm)": "v(xadc.vcm)", "v(t55)": "v(xadc.t55)",
+          "v(t65)": "v(xadc.t65)", "v(vcmi)": "v(xadc.vcmi)"}
 
 
 def input_frequency():
@@ -38,7 +41,7 @@ def deck(preamble, vddd, chunk=0, record=RECORD // CHUNKS, reltol=RELTOL, step_l
     first = START + WARMUP * stagedeck.PERIOD
     loads = "\n".join(f"xload{name} load{name} {name} vddd 0 sg13g2_inv_1" for name in DECISIONS)
     saved = " ".join(["v(vinp) v(vinn) v(xadc.phi1e) v(xadc.phi2e)"] + STAGE1
-                     + [f"v({name})" for name in DECISIONS])
+                     + [f"v({name})" for name in DECISIONS] + sorted(set(LADDER.values())))
     measures = f"meas tran supply_current avg i(vsupa) from={first:.6g} to={stop:.6g}\nrusage all"
     return f"""* whole converter, coherent sine
 {preamble}
@@ -110,6 +113,11 @@ def stage1_record(table, vddd, edges):
     ends = waves.first_after(waves.crossings(time, table["v(xadc.phi2e)"], half, "fall"), edges)
     residue = waves.value_at(time, table["v(xadc.r1p)"] - table["v(xadc.r1n)"], ends - 50e-12)
     return opens, residue
+
+
+def ladder(table):
+    """The ladder's vectors of a converter record under the names that a stage deck gives them."""
+    return {"time": table["time"], **{name: table[vector] for name, vector in LADDER.items()}}
 
 
 def words(bits, gains):

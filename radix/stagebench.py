@@ -30,6 +30,33 @@ def common_mode_moves(table, stage, count, vddd, window, period=stagedeck.PERIOD
     return waves.value_at(time, common, end) - waves.value_at(time, common, end - window)
 
 
+def common_mode_at(table, times, prefix=""):
+    """Output common mode at the given times."""
+    middle = (table[f"v({prefix}outp)"] + table[f"v({prefix}outn)"]) / 2
+    return waves.value_at(table["time"], middle, times)
+
+
+# the comparator taps and vcm, each against its idle level on the string between refp and refn
+REFERENCES = ("vcm", "t55", "t65")
+
+
+def reference_move(table, times, prefix=""):
+    """Largest departure of vcm, t55 and t65 from their idle levels at the given times, in V."""
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if not times.size:
+        raise ValueError("no read times for the reference move")
+    time = table["time"]
+    refp, refn = table[f"v({prefix}refp)"], table[f"v({prefix}refn)"]
+    worst = 0.0
+    for name in REFERENCES:
+        idle = refn + stagedeck.TAPS[name] * (refp - refn)
+        moves = waves.value_at(time, table[f"v({prefix}{name})"] - idle, times)
+        if not np.all(np.isfinite(moves)):
+            raise ValueError(f"{name}: reference move is not finite")
+        worst = max(worst, float(np.max(np.abs(moves))))
+    return worst
+
+
 def residues(table, stage, count, vddd, period=stagedeck.PERIOD, back=0.0, prefix=""):
     """Per sample: input at its sampling edge, residue when the next stage samples (or back seconds
     earlier), decision bits; prefix as in vectors."""
@@ -222,6 +249,11 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     end = start + len(STATIC)
     measured = gains(vin[:end], vout[:end], high, low, sequence[:end], start)
     found = solved(measured, delta)
+    _, before = read_times(table, stage, len(sequence), vddd)
+    reads = before[WARMUP:len(sequence) - 1]
+    mode = common_mode_at(table, reads[[0, -1]])
+    found["common_mode"] = (float(mode[0]), float(mode[1]))
+    found["reference_move"] = reference_move(table, reads)
     if extra:
         found["memory"] = memory(vin[:start], vout[:start], sequence[:start], WARMUP, measured)
         toggled = {}
@@ -239,10 +271,18 @@ def read_once(table, stage, sequence, vddd, delta, prefix=""):
     end = WARMUP + len(ONCE)
     found = solved(single_gains(vin, vout, high, low, sequence[:end], WARMUP), delta)
     _, before = read_times(table, stage, len(sequence), vddd, prefix=prefix)
-    middle = (table[f"v({prefix}outp)"] + table[f"v({prefix}outn)"]) / 2
-    mode = waves.value_at(table["time"], middle, before[[WARMUP, end - 1]])
+    mode = common_mode_at(table, before[[WARMUP, end - 1]], prefix)
     found["common_mode"] = (float(mode[0]), float(mode[1]))
+    found["reference_move"] = reference_move(table, before[WARMUP:end], prefix)
     return found
+
+
+def measure_stage_once(stage, folder, header, netlist, delta, vddd):
+    """Solve the gain of one calibrated stage from the static sequence with each level read once."""
+    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
+    spice.run(stagedeck.sequence_deck(preamble, stage, ONCE_SEQUENCE, vddd), folder, f"stage{stage}")
+    table = waves.read_wrdata(folder / "sequence.txt")
+    return read_once(table, stage, ONCE_SEQUENCE, vddd, delta)
 
 
 def measure_stages_once(folder, header, netlist, delta, vddd):

@@ -151,7 +151,8 @@ def pwl(points, edge=EDGE):
     return "pwl(" + " ".join(text) + ")"
 
 
-SEQUENCE_VECTORS = ("v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(phi1e)", "v(phi2e)", "v(dh)", "v(dl)")
+SEQUENCE_VECTORS = ("v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(phi1e)", "v(phi2e)", "v(dh)", "v(dl)",
+                    "v(refp)", "v(refn)", "v(vcm)", "v(t55)", "v(t65)")
 STAGES = (1, 2, 3)
 
 
@@ -191,7 +192,7 @@ def stage_instances(stage):
     load_cell = "stage_load" if stage + 1 <= 3 else "stage_load_plain"
     return "\n".join([
         CMFB_PRESET.format(stage=stage),
-        f"xdut inp inn outp outn refp refn vcm vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl "
+        f"xdut inp inn outp outn refp refn vcmi t55 t65 ib{stage} {sample_phase} {early} {amplify} k s dh dl "
         "vdda vddd 0 stage_cal",
         f"xload outp outn refp refn vcm vcmi t55 t65 {load_sample} {load_early} loadh loadl vdda vddd 0 {load_cell}",
     ])
@@ -264,7 +265,7 @@ vp12 p12 0 0
 vp3 p3 0 0
 vp4 p4 0 0
 {forced}
-xm vcm vcm sump sumn vcm vcm refp refn vcm vcmi 0 t12 t3 t4 p12 p3 p4 0 vddd 0 vddd 0 vddd
+xm vcm vcm sump sumn vcm vcm refp refn vcmi 0 t12 t3 t4 p12 p3 p4 0 vddd 0 vddd 0 vddd
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vddd 0 mdac_cal
 xunit unit 0 cap_cmim w=5.77u l=5.77u
 vunit unit 0 dc 0 ac 1

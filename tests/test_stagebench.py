@@ -28,6 +28,11 @@ def synthetic(stage, samples, vin, vout, vddd=1.2, period=stagedeck.PERIOD):
         "v(outn)": 0.6 - np.asarray(vout)[late] / 2,
         "v(dh)": np.full_like(time, vddd),
         "v(dl)": np.full_like(time, vddd),
+        "v(refp)": np.full_like(time, 0.8),
+        "v(refn)": np.full_like(time, 0.4),
+        "v(vcm)": np.full_like(time, 0.6),
+        "v(t55)": np.full_like(time, 0.55),
+        "v(t65)": np.full_like(time, 0.65),
     }
     return table
 
@@ -470,7 +475,7 @@ def test_stages_deck_holds_each_stage_deck_whole_in_its_own_subcircuit():
             assert sum(line.startswith(start) for line in body) == 1
     # stage 2 samples on the opposite phases, and stage 3 drives a plain stage's input network
     duts = [line.split() for line in lines if line.startswith("xdut ")]
-    assert [words[12:15] for words in duts] == [["phi1", "phi1e", "phi2"], ["phi2", "phi2e", "phi1"],
+    assert [words[11:14] for words in duts] == [["phi1", "phi1e", "phi2"], ["phi2", "phi2e", "phi1"],
                                                  ["phi1", "phi1e", "phi2"]]
     assert [line.split()[-1] for line in lines if line.startswith("xload ")] == \
         ["stage_load", "stage_load", "stage_load_plain"]
@@ -483,7 +488,7 @@ def test_stages_deck_holds_each_stage_deck_whole_in_its_own_subcircuit():
     assert "v(xbench2.outp)" in written and "v(xbench3.phi2e)" in written
 
 
-def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
+def run_gainsolve(monkeypatch, capsys, tmp_path, seed):
     """benches/gainsolve.py with the stage benches replaced by a record of how they were called."""
     import importlib.util
 
@@ -497,13 +502,15 @@ def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
 
     def once(*args):
         called.append(("once", "stages 1 to 3"))
-        return {stage: {**stagebench.solved(gain, delta), "common_mode": (0.57 + 0.01 * stage, 0.59)}
+        return {stage: {**stagebench.solved(gain, delta), "common_mode": (0.57 + 0.01 * stage, 0.60),
+                        "reference_move": 1e-4 * stage}
                 for stage in stagedeck.STAGES}
 
     def whole(stage, *args):
         called.append(("whole", stage))
         return {**stagebench.solved(gain, delta), "toggled": gain, "toggle_pct": 0.01, "toggle_cd_ppm": 20.0,
-                "ratio_cd_toggled": gain["C"] / gain["D"], "memory": {name: 1e-5 for name in solve.CONFIGS}}
+                "ratio_cd_toggled": gain["C"] / gain["D"], "memory": {name: 1e-5 for name in solve.CONFIGS},
+                "common_mode": (0.61, 0.6101 - 0.0004 * (stage == 2)), "reference_move": 3e-4 / stage}
 
     monkeypatch.setattr(bench.spice, "environment", lambda: (tmp_path, tmp_path, tmp_path))
     monkeypatch.setattr(bench.stagebench, "deltas", lambda *args: delta)
@@ -515,10 +522,6 @@ def run_gainsolve(monkeypatch, capsys, tmp_path, seed, mismatch=True):
         monkeypatch.setenv("SIGNOFF_SEED", seed)
     else:
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    if mismatch:
-        monkeypatch.setenv("RADIX_MISMATCH", "1")
-    else:
-        monkeypatch.delenv("RADIX_MISMATCH", raising=False)
     bench.main()
     return sorted(called), capsys.readouterr().out
 
@@ -529,10 +532,13 @@ def test_gainsolve_runs_a_mismatch_sample_once(monkeypatch, capsys, tmp_path):
     assert called == [("once", "stages 1 to 3")]
     assert "error_pct = 0.00000" in out
     for stage in stagedeck.STAGES:
-        assert f"stage {stage}: output common mode {570 + 10 * stage:.1f} mV at the first read" in out
+        assert f"stage {stage}: output common mode {570 + 10 * stage:.2f} mV at the first read" in out
         for start in ("gains A", "R_AB", "solved"):
             assert f"stage {stage}: {start}" in out
     assert "memory_pct" not in out and "toggle_pct" not in out and "toggle_cd_ppm" not in out
+    # the worst stage of each: stage 3's reference move, stage 1's common-mode drift
+    assert "\nreference_move_mv = 0.3000\n" in out
+    assert "\ncm_drift_mv = 20.0000\n" in out
 
 
 def test_gainsolve_nominal_keeps_the_whole_bench(monkeypatch, capsys, tmp_path):
@@ -540,13 +546,9 @@ def test_gainsolve_nominal_keeps_the_whole_bench(monkeypatch, capsys, tmp_path):
     assert called == [("whole", 1), ("whole", 2), ("whole", 3)]
     for name in ("error_pct", "memory_pct", "toggle_pct", "toggle_cd_ppm"):
         assert f"\n{name} = " in out
-    assert "common mode" not in out
-
-
-def test_gainsolve_declines_a_mismatch_sample_in_ci(monkeypatch, capsys, tmp_path):
-    with pytest.raises(SystemExit) as stop:
-        run_gainsolve(monkeypatch, capsys, tmp_path, "3", mismatch=False)
-    assert stop.value.code != 0
+    # stage 1's reference move, and the size of stage 2's drift, which is negative
+    assert "\nreference_move_mv = 0.3000\n" in out
+    assert "\ncm_drift_mv = 0.3000\n" in out
 
 
 def bench_phases(period=stagedeck.PERIOD, samples=4, vddd=1.2, step=1e-12):
@@ -573,3 +575,62 @@ def test_read_marks_match_the_reads_on_the_bench_phases(stage):
     # the marks of several backs come sorted, the earliest first
     both = stagedeck.read_marks(stage, 2, (0.0, 8e-9))
     assert both == sorted(both) and both[1] - both[0] == pytest.approx(8e-9)
+
+
+def reference_table():
+    """A ladder record whose references sit 10 mV apart from 0.8 and 0.4 V, so that the idle levels
+    follow them, with vcm 0.3 mV low from 1 us and t65 0.7 mV high from 2 us."""
+    time = np.linspace(0, 3e-6, 301)
+    refp, refn = np.full_like(time, 0.81), np.full_like(time, 0.41)
+    return {
+        "time": time,
+        "v(refp)": refp,
+        "v(refn)": refn,
+        "v(vcm)": 0.61 - 0.3e-3 * (time >= 1e-6),
+        "v(t55)": np.full_like(time, 0.56),
+        "v(t65)": 0.66 + 0.7e-3 * (time >= 2e-6),
+    }
+
+
+def test_reference_move_is_read_against_the_idle_levels_at_the_reads():
+    table = reference_table()
+    assert stagebench.reference_move(table, [0.5e-6]) == pytest.approx(0.0, abs=1e-12)
+    assert stagebench.reference_move(table, [0.5e-6, 1.5e-6]) == pytest.approx(0.3e-3, rel=1e-6)
+    assert stagebench.reference_move(table, [1.5e-6, 2.5e-6]) == pytest.approx(0.7e-3, rel=1e-6)
+    assert stagebench.reference_move(table, [2.5e-6, 1.5e-6]) == pytest.approx(0.7e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("moves", [(0.3e-3, -0.9e-3), (-0.9e-3, 0.3e-3)])
+def test_reference_move_takes_the_worst_tap_in_either_order(moves):
+    table = reference_table()
+    table["v(vcm)"] = 0.61 + moves[0] * (table["time"] >= 1e-6)
+    table["v(t65)"] = 0.66 + moves[1] * (table["time"] >= 1e-6)
+    assert stagebench.reference_move(table, [0.5e-6, 1.5e-6]) == pytest.approx(0.9e-3, rel=1e-6)
+
+
+def test_reference_move_reads_with_a_prefix():
+    table = {("time" if name == "time" else name.replace("v(", "v(xbench2.")): value
+             for name, value in reference_table().items()}
+    assert stagebench.reference_move(table, [2.5e-6], "xbench2.") == pytest.approx(0.7e-3, rel=1e-6)
+    with pytest.raises(KeyError):
+        stagebench.reference_move(table, [2.5e-6])
+
+
+@pytest.mark.parametrize("name", ["v(refp)", "v(refn)", "v(vcm)", "v(t55)", "v(t65)"])
+def test_reference_move_fails_on_a_missing_or_garbled_vector(name):
+    table = reference_table()
+    del table[name]
+    with pytest.raises(KeyError):
+        stagebench.reference_move(table, [1.5e-6])
+    table = reference_table()
+    table[name] = table[name].copy()
+    table[name][150] = np.nan
+    with pytest.raises(ValueError):
+        stagebench.reference_move(table, [1.5e-6])
+
+
+def test_reference_move_needs_reads_inside_the_record():
+    with pytest.raises(ValueError):
+        stagebench.reference_move(reference_table(), [])
+    with pytest.raises(ValueError):
+        stagebench.reference_move(reference_table(), [4e-6])
