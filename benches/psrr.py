@@ -45,6 +45,7 @@ def run(folder, preamble, vddd, ripple, setup="", saved=()):
     vin, vout, _, _ = stagebench.residues(table, 1, len(SEQUENCE), vddd)
     _, times = stagebench.read_times(table, 1, len(SEQUENCE), vddd)
     inner = {name: waves.value_at(table["time"], table[name], times) for name in saved}
+    inner["common_mode"] = stagebench.common_mode_at(table, times[[FIRST, -1]])
     return vin, vout, inner
 
 
@@ -125,6 +126,9 @@ def main():
     cases = {"nominal": case_shift(gain, quiet, rippled),
              "mismatch": case_shift(shifted_gain, shifted_quiet, shifted_rippled)}
 
+    first, last = inner["common_mode"]
+    print(f"output common mode of the quiet run {1e3 * first:.2f} mV at the first read, {1e3 * last:.2f} mV at the "
+          f"last, moved {1e3 * (last - first):+.3f} mV")
     print(f"amplifier: open-loop gain {open_loop:.1f}, first stage {first_gain:.2f}, "
           + ", ".join(f"gm {name} {1e3 * value:.3f} mS" for name, value in gm.items()))
     print("threshold shifts of the 3-sigma case, mV (kit sigma in parentheses): "

@@ -27,7 +27,8 @@ def main():
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
     # every read falls on a point that ngspice computes
     marks = stagedeck.read_marks(1, len(READ), (2 * SPACING, SPACING, 0.0))
-    spice.run(stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, marks=marks, saved=LOOP), folder, "settle")
+    deck = stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, marks=marks, saved=LOOP, warmup=FIRST)
+    spice.run(deck, folder, "settle")
     table = waves.read_wrdata(folder / "sequence.txt")
     tails = [stagebench.residues(table, 1, len(SEQUENCE), vddd, back=back)[1][:len(READ)]
              for back in (2 * SPACING, SPACING, 0.0)]
@@ -53,7 +54,8 @@ def main():
           f"moved {1e3 * (mode[-1] - mode[0]):+.3f} mV; cmfb {1e3 * control[-1]:+.2f} mV from the ib diode")
     print(f"error_pct = {max(worst.values()):.5f}")
     print(f"cm_drift_mv = {1e3 * abs(mode[-1] - mode[0]):.4f}")
-    print(f"cm_offset_mv = {1e3 * (mode[-1] - 0.6):.3f}")
+    ladder = waves.value_at(table["time"], table["v(vcm)"], reads[-1])[0]
+    print(f"cm_offset_mv = {1e3 * (mode[-1] - ladder):.3f}")
     print(f"cm_move_mv = {1e3 * figures.worst_magnitude(moves):.5f}")
     print(f"CPU seconds of this bench's simulations: {spice.bench_cpu_seconds():.0f}")
 

@@ -93,14 +93,19 @@ cwsumn sumn vss 3f ; wire
 cwoutn outn vss 5f ; wire
 cwtopn top12n vss 2f ; wire
 
-* zero levels and c1's reset: each pair of plates shorted across the halves
+* zero levels: each pair of plates shorted across the halves
 * A switch that closes on vcm takes charge from the ladder's 10 kohm tap every period (a bootstrapped
 * one about 27 fC), so vcm and the taps drooped with the configuration and the decisions. Shorting the
 * halves' plates gives the same zero difference with no reference at all.
-xzero1n bot1p c1z bot1n vss sg13_lv_nmos w=8u l=0.13u ; 8 kohm at mid-rail at slow, settles c1 in the sampling phase
-xzero1p bot1p c1zb bot1n vddd sg13_lv_pmos w=8u l=0.13u ; equal to the nmos, so their charges cancel
 xzero2n bot2p c2z bot2n vss sg13_lv_nmos w=10u l=0.13u ; 6.5 kohm at slow, half per side as xrefn2p
 xzero2p bot2p c2zb bot2n vddd sg13_lv_pmos w=10u l=0.13u ; equal to the nmos
 xzero4n bot4p c4z bot4n vss sg13_lv_nmos w=6u l=0.13u ; about 11 kohm at slow, below c4's reference switches
 xzero4p bot4p c4zb bot4n vddd sg13_lv_pmos w=6u l=0.13u ; equal to the nmos
+
+* c1's reset in c and d: its plates follow the amplifier's outputs, which its own reset shorts
+* The boost charge comes from the outputs, not from vcm. A short across the halves left the pair's
+* common mode to the feedback switch's injection, 40 to 60 mV low and still moving three samples after
+* b, and 10 um transmission gates to the outputs left 1e-4 of the previous residue at slow.
+xreset1p outp bot1p c1z c1zb vddd vss bootsw
+xreset1n outn bot1n c1z c1zb vddd vss bootsw
 .ends

@@ -15,8 +15,8 @@ xrmidn firstn mid vss rppd w=0.5u l=57u b=0 ; matches xrmidp
 * output stage
 xmoutp outp firstp vss vss sg13_lv_nmos w=17u l=0.18u ng=5 ; 2.1x the load device with its higher vds gives 80 uA and 1.3 mS for the second pole
 xmoutn outn firstn vss vss sg13_lv_nmos w=17u l=0.18u ng=5 ; matches xmoutp
-xmsrcp outp cmfb vdda vdda sg13_lv_pmos w=45u l=0.25u ng=9 ; 4.5x the bias diode, long enough for flat gain at 0.8 V out
-xmsrcn outn cmfb vdda vdda sg13_lv_pmos w=45u l=0.25u ng=9 ; matches xmsrcp
+xmsrcp outp cmfb vdda vdda sg13_lv_pmos w=35u l=0.25u ng=7 ; 3.5x the diode, so cmfb balances within 15 mV of ib and the outputs rest within 4 mV of vcm
+xmsrcn outn cmfb vdda vdda sg13_lv_pmos w=35u l=0.25u ng=7 ; matches xmsrcp
 
 * miller compensation
 xrzp firstp zp vss rppd w=1u l=3u b=0 ; 840 ohm, just above 1/gm of xmoutp to cancel the right-half-plane zero
@@ -28,7 +28,7 @@ xccn zn outn cap_cmim w=11.5u l=11.5u ; matches xccp
 * The refresh caps charge from refp (p side) and refn (n side) to the ib diode, whose mean is the
 * ladder's vcm. Charged from vcm itself they drew about 1 fC a period from its 10 kohm tap for each
 * mV of output common mode off vcm.
-xcsp outp cmfb cap_cmim w=6.2u l=6.2u ; 60 fF, a third of the 180 fF of source gates it senses against
+xcsp outp cmfb cap_cmim w=6.2u l=6.2u ; 60 fF, about half the 140 fF of source gates it senses against
 xcsn outn cmfb cap_cmim w=6.2u l=6.2u ; matches xcsp
 xcrp topp botp cap_cmim w=6.2u l=6.2u ; equal to xcsp, halves the error each period
 xcrn topn botn cap_cmim w=6.2u l=6.2u ; matches xcrp

@@ -78,9 +78,9 @@ xpark2n bot2n running refp vddd sg13_lv_pmos w=2u l=0.13u ; as mdac_cal
 cwsumn sumn vss 3f ; wire
 cwtopn top12n vss 2f ; wire
 
-* zero and reset shorts across the halves, open in a, for their junctions
-xzero1n bot1p vss bot1n vss sg13_lv_nmos w=8u l=0.13u ; as mdac_cal
-xzero1p bot1p vddd bot1n vddd sg13_lv_pmos w=8u l=0.13u ; as mdac_cal
+* c1's reset to the outputs and the zero short across the halves, open in a, for their junctions
+xreset1p vcm vss bot1p vss sg13_lv_nmos w=8u l=0.13u ng=4 ; switch of bootsw
+xreset1n vcm vss bot1n vss sg13_lv_nmos w=8u l=0.13u ng=4 ; switch of bootsw
 xzero2n bot2p vss bot2n vss sg13_lv_nmos w=10u l=0.13u ; as mdac_cal
 xzero2p bot2p vddd bot2n vddd sg13_lv_pmos w=10u l=0.13u ; as mdac_cal
 

@@ -23,7 +23,7 @@ xlatch latch pse vddd vss sg13g2_inv_1
 xrstb rstb pse vddd vss sg13g2_inv_1
 xrst rst rstb vddd vss sg13g2_inv_1
 
-* c1: samples in a, feeds back in a, c and d, reset to vcm while c and d sample
+* c1: samples in a, feeds back in a, c and d, reset to the shorted outputs while c and d sample
 * Every bootstrapped switch opens once a period, else its boost capacitor is never recharged.
 xc1ib c1ib ps cfga vddd vss sg13g2_nand2_1
 xc1i c1i c1ib vddd vss sg13g2_inv_1

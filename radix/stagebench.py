@@ -157,7 +157,7 @@ def deltas(folder, header, netlist, vddd):
 # cmfb is held at its refresh level through the power-up (CMFB_PRESET), so the output common mode
 # starts within 3 mV of its level and is within 1 mV from the third sample on; floating, it started
 # 0.1 to 0.5 V away, and the refresh closed about half the gap each period, so eight samples were lost.
-WARMUP = 3
+WARMUP = 10
 FULL = 0.38
 STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS for _ in range(2)]
 MEMORY = [sample for config in solve.CONFIGS
@@ -242,7 +242,7 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     lead = MEMORY if extra else []
     sequence = [STATIC[0]] * WARMUP + lead + STATIC + (TOGGLED if extra else [STATIC[0]])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
-    spice.run(stagedeck.sequence_deck(preamble, stage, sequence, vddd), folder, f"stage{stage}")
+    spice.run(stagedeck.sequence_deck(preamble, stage, sequence, vddd, warmup=WARMUP), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")
     vin, vout, high, low = residues(table, stage, len(sequence), vddd)
     start = WARMUP + len(lead)
@@ -280,7 +280,7 @@ def read_once(table, stage, sequence, vddd, delta, prefix=""):
 def measure_stage_once(stage, folder, header, netlist, delta, vddd):
     """Solve the gain of one calibrated stage from the static sequence with each level read once."""
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
-    spice.run(stagedeck.sequence_deck(preamble, stage, ONCE_SEQUENCE, vddd), folder, f"stage{stage}")
+    spice.run(stagedeck.sequence_deck(preamble, stage, ONCE_SEQUENCE, vddd, warmup=WARMUP), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")
     return read_once(table, stage, ONCE_SEQUENCE, vddd, delta)
 
@@ -289,7 +289,7 @@ def measure_stages_once(folder, header, netlist, delta, vddd):
     """Solve the gains of stages 1 to 3 for a mismatch sample, from one deck that holds all three
     (stages_deck), so that each stage carries its own draw."""
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
-    spice.run(stagedeck.stages_deck(preamble, ONCE_SEQUENCE, vddd), folder, "stages")
+    spice.run(stagedeck.stages_deck(preamble, ONCE_SEQUENCE, vddd, warmup=WARMUP), folder, "stages")
     table = waves.read_wrdata(folder / "sequence.txt")
     return {stage: read_once(table, stage, ONCE_SEQUENCE, vddd, delta, stagedeck.bench_prefix(stage))
             for stage in stagedeck.STAGES}

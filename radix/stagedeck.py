@@ -84,7 +84,13 @@ def supplies(period=PERIOD, ripple=0.0, ripple_frequency=RIPPLE_FREQUENCY, clock
                               blocks=blocks)
 
 
-def transient(stop, step_limit, file, saved, measures="", setup=""):
+# The warm-up, while the common-mode loop and vcmi settle, runs at reltol 1e-3, 2.6 times faster, and
+# the run returns to the kit-wide 1e-4 of signoff/adc.toml ([spice] options) before the first read.
+WARM_OPTIONS = "reltol=1e-3"
+READ_OPTIONS = "reltol=1e-4"
+
+
+def transient(stop, step_limit, file, saved, measures="", setup="", warm=0.0):
     """Transient analysis and the control block that writes the saved vectors.
 
     A 10 Gohm shunt on every node, far below any leakage that matters here, lets the stage decks run
@@ -93,6 +99,13 @@ def transient(stop, step_limit, file, saved, measures="", setup=""):
     here and not for every bench."""
     after = f"{measures}\n" if measures else ""
     before = f"{setup}\n" if setup else ""
+    run = "run"
+    if warm:
+        if not 0 < warm < stop:
+            raise ValueError(f"warm-up end {warm:.6g} s lies outside the run")
+        # stop, loosen, resume: options set between stop and resume hold for the rest of the run
+        run = (f"option {WARM_OPTIONS}\nstop when time > {warm:.9g}\nrun\ndelete all\n"
+               f"option {READ_OPTIONS}\nresume")
     return f""".option rshunt=1e10 klu
 .tran 1n {stop:.6g} 0 {step_limit * 1e9:g}n
 .control
@@ -100,7 +113,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 {POWER_UP}
-{before}run
+{before}{run}
 {after}wrdata {file} {saved}
 .endc
 .end
@@ -202,20 +215,30 @@ def sequence_stop(count, period=PERIOD):
     return START + (count + 1) * period + 5e-9
 
 
-def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0, setup="", saved=(), marks=()):
+def warm_end(stage, warmup, period=PERIOD):
+    """End of the loose warm-up: the start of the last two warm-up samples, so that two periods run at
+    the read tolerance before the first read."""
+    if warmup < 3:
+        return 0.0
+    return sampling_start(stage, warmup - 2, period) - period / 4
+
+
+def sequence_deck(preamble, stage, sequence, vddd, period=PERIOD, ripple=0.0, setup="", saved=(), marks=(),
+                  warmup=0):
     """Stage under test with the next stage's input network as load, one (config, level) per sample;
     setup holds control lines run before the analysis, saved more vectors to write, marks times at
-    which ngspice is to compute a point."""
+    which ngspice is to compute a point, warmup the samples before the first read."""
     stop = sequence_stop(len(sequence), period)
     return f"""* stage {stage} gain sequence
 {preamble}
 {supplies(period, ripple)}
 {stage_sources(stage, sequence, vddd, period)}
 {mark_source(marks)}{stage_instances(stage)}
-{transient(stop, 10e-9, "sequence.txt", " ".join(SEQUENCE_VECTORS + tuple(saved)), setup=setup)}"""
+{transient(stop, 10e-9, "sequence.txt", " ".join(SEQUENCE_VECTORS + tuple(saved)), setup=setup,
+           warm=warm_end(stage, warmup, period))}"""
 
 
-def stages_deck(preamble, sequence, vddd, period=PERIOD):
+def stages_deck(preamble, sequence, vddd, period=PERIOD, warmup=0):
     """Stages 1 to 3 side by side on the same sequence, each in a subcircuit that holds the whole of its
     one-stage deck: supplies, phases, bias, ladder, sources, load and presets. Each stage_cal instance
     takes its own mismatch draw from the deck's seed, where one-stage decks of a sample repeat one draw."""
@@ -232,7 +255,7 @@ def stages_deck(preamble, sequence, vddd, period=PERIOD):
     return f"""* stages 1 to 3 gain sequence
 {preamble}
 {benches}
-{transient(stop, 10e-9, "sequence.txt", written)}"""
+{transient(stop, 10e-9, "sequence.txt", written, warm=warm_end(1, warmup, period))}"""
 
 
 DELTA_CONTROLS = {"A": (1, 0, 0), "B": (0, 1, 1), "C": (1, 0, 1), "D": (1, 1, 1)}

@@ -634,3 +634,16 @@ def test_reference_move_needs_reads_inside_the_record():
         stagebench.reference_move(reference_table(), [])
     with pytest.raises(ValueError):
         stagebench.reference_move(reference_table(), [4e-6])
+
+
+def test_common_mode_at_reads_the_mean_of_the_outputs():
+    table = synthetic(1, 4, [0.1] * 4, [0.3, -0.2, 0.1, 0.0])
+    table["v(outp)"] = table["v(outp)"] + 0.004
+    table["v(outn)"] = table["v(outn)"] + 0.002
+    _, reads = stagebench.read_times(table, 1, 4, 1.2)
+    assert stagebench.common_mode_at(table, reads) == pytest.approx([0.603] * 4, abs=1e-12)
+    with pytest.raises(ValueError):
+        stagebench.common_mode_at(table, [1.0])
+    del table["v(outn)"]
+    with pytest.raises(KeyError):
+        stagebench.common_mode_at(table, reads)

@@ -68,3 +68,39 @@ def test_sequence_deck_holds_the_amplifier_cmfb_at_its_refresh_level_through_the
     assert f"spresetcmfb xdut.xota.cmfb ib{stage} preset 0 presetswitch" in lines
     # the same switch control as the ladder's taps, released before the first clock
     assert any(line.startswith("vpreset preset 0 pulse(1 0 10n") for line in lines)
+
+
+def test_warm_end_leaves_two_periods_at_the_read_tolerance():
+    period = stagedeck.PERIOD
+    assert stagedeck.warm_end(1, 10) == pytest.approx(stagedeck.START + 8 * period - period / 4)
+    assert stagedeck.warm_end(2, 10) == pytest.approx(stagedeck.START + 8.5 * period - period / 4)
+    assert stagedeck.warm_end(1, 2) == 0.0
+
+
+def test_transient_loosens_the_warm_up_and_restores_the_read_tolerance():
+    plain = stagedeck.transient(1e-6, 10e-9, "out.txt", "v(a)")
+    assert "stop when" not in plain and "resume" not in plain
+    lines = stagedeck.transient(1e-6, 10e-9, "out.txt", "v(a)", warm=0.4e-6).splitlines()
+    body = lines[lines.index(stagedeck.POWER_UP) + 1:]
+    assert body[:6] == [f"option {stagedeck.WARM_OPTIONS}", "stop when time > 4e-07", "run", "delete all",
+                        f"option {stagedeck.READ_OPTIONS}", "resume"]
+    assert body[6].startswith("wrdata out.txt")
+    for warm in (-1e-9, 0.0 + 2e-6):
+        with pytest.raises(ValueError):
+            stagedeck.transient(1e-6, 10e-9, "out.txt", "v(a)", warm=warm)
+
+
+def test_read_tolerance_is_the_configuration_s():
+    import tomllib
+    from pathlib import Path
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "adc.toml").read_text())
+    options = config["spice"]["options"].split()
+    assert stagedeck.READ_OPTIONS in options
+    assert stagedeck.WARM_OPTIONS.split("=")[0] == stagedeck.READ_OPTIONS.split("=")[0]
+
+
+def test_sequence_deck_warms_up_loosely_only_when_asked():
+    sequence = [("A", 0.16)] * 12
+    assert "stop when" not in stagedeck.sequence_deck("* nothing", 1, sequence, 1.2)
+    deck = stagedeck.sequence_deck("* nothing", 1, sequence, 1.2, warmup=10)
+    assert f"stop when time > {stagedeck.warm_end(1, 10):.9g}" in deck
