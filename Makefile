@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff bench sweep-convert sweep-gainsolve mismatch-gainsolve crossed crossed-psrr crossed-convert clock-stop pending clean
+.PHONY: sim test unit signoff bench sweep-convert sweep-gainsolve crossed crossed-psrr crossed-convert clock-stop pending clean
 
 # whole converter at typical, one 16-sample chunk; make sweep-convert converts the whole record
 sim:
@@ -24,11 +24,6 @@ bench:
 # sweeps too long for CI; the README records the last run of each
 sweep-convert:
 	RADIX_SWEEP=1 signoff sim signoff/adc.toml convert --corner tt,slow,fast --out build/sweep-convert
-
-# the ten mismatch samples of gain_solve_mismatch, each level read once with the three stages in one deck,
-# outside CI
-mismatch-gainsolve:
-	RADIX_MISMATCH=1 signoff sim signoff/adc.toml gainsolve --corner tt --samples 10 --out build/mismatch-gainsolve
 
 sweep-gainsolve:
 	RADIX_SWEEP=1 signoff sim signoff/adc.toml gainsolve --corner tt --samples 10 --out build/sweep-gainsolve

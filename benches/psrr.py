@@ -10,15 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from radix import figures, mismatch, spice, stagebench, stagedeck, waves  # noqa: E402
 
-# One warm-up sample, the gain pair (two levels of one digit), then near-full-scale residues of
-# alternating sign. 7 MHz against 20 MS/s moves the ripple 126 degrees a sample, so each sign is read
-# at three phases 108 degrees apart, which fix the sinusoid that ripple_peak fits over every phase.
+# The warm-up, the gain pair (two levels of one digit), then near-full-scale residues of alternating
+# sign. 7 MHz against 20 MS/s moves the ripple 126 degrees a sample, so each sign is read at three
+# phases 108 degrees apart, which fix the sinusoid that ripple_peak fits over every phase.
 LEVEL = 0.35
 GAIN_LEVEL = 0.25
-SEQUENCE = ([("A", LEVEL), ("A", GAIN_LEVEL), ("A", LEVEL)]
+WARMUP = stagebench.WARMUP
+SEQUENCE = ([("A", LEVEL)] * WARMUP + [("A", GAIN_LEVEL), ("A", LEVEL)]
             + [("A", -LEVEL if index % 2 == 0 else LEVEL) for index in range(5)])
-GAIN_READS = (1, 2)
-FIRST = 2
+GAIN_READS = (WARMUP, WARMUP + 1)
+FIRST = WARMUP + 1
 RIPPLE = 0.025
 
 # stage 1's amplifier and its matched pairs, p half first
@@ -39,13 +40,14 @@ def device_path(name, model):
 
 
 def run(folder, preamble, vddd, ripple, setup="", saved=()):
-    deck = stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, ripple=ripple, setup=setup, saved=saved)
+    deck = stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, ripple=ripple, setup=setup, saved=saved,
+                                   warmup=WARMUP)
     spice.run(deck, folder, "psrr")
     table = waves.read_wrdata(folder / "sequence.txt")
     vin, vout, _, _ = stagebench.residues(table, 1, len(SEQUENCE), vddd)
     _, times = stagebench.read_times(table, 1, len(SEQUENCE), vddd)
     inner = {name: waves.value_at(table["time"], table[name], times) for name in saved}
-    inner["common_mode"] = stagebench.common_mode_at(table, times[[FIRST, -1]])
+    inner["common_mode"] = stagebench.common_mode_at(table, times[[GAIN_READS[0], -1]])
     return vin, vout, inner
 
 

@@ -34,15 +34,20 @@ project's own. The converter's figures are judged at tt alone, so at a crossing 
      - +/-1.03 mV, met
      - +/-0.44 mV, met
    * - stability, differential and common mode (at least 60 and 45 deg)
-     - 68.1 and 104.5 deg, met
-     - 67.1 and 102.3 deg, met
-     - 69.4 and 104.5 deg, met
-     - 66.5 and 102.1 deg, met
+     - 68.1 and 104.6 deg, met
+     - 67.2 and 102.4 deg, met
+     - 69.5 and 104.6 deg, met
+     - 66.6 and 102.4 deg, met
    * - settle, worst error and common-mode move (at most 0.1 % and 0.2 mV)
-     - 0.0193 % and 0.047 mV, met
-     - 0.0016 % and 0.070 mV, met
-     - 0.0207 % and 0.054 mV, met (C misses 2e-4)
-     - 0.0018 % and 0.051 mV, met
+     - 0.0183 % and 0.065 mV, met
+     - 0.0015 % and 0.081 mV, met
+     - 0.0232 % and 0.041 mV, met (C and D miss 2e-4)
+     - 0.0010 % and 0.052 mV, met
+   * - settle, output common mode from vcm (within 10 mV)
+     - +5.6 mV, met
+     - -1.0 mV, met
+     - -2.7 mV, met
+     - +5.3 mV, met
    * - psrr, input-referred (at most 0.78 mV)
      - 0.114 mV, met
      - 0.112 mV, met
@@ -54,14 +59,13 @@ project's own. The converter's figures are judged at tt alone, so at a crossing 
      - 0.612 LSB and 0.978 mW, within
      - 0.612 LSB and 1.076 mW, within
 
-An earlier settle run read 0.0215 % at ff_cold and 0.0763 % at ss_bcs, above the project's 2e-4 for every
-configuration. These were read errors of the bench, whose reads were interpolated between points a few
-nanoseconds apart, and the bench now reads on computed points (Design failures, "Settle reads between
-distant time points"). ff_wcs still misses the 2e-4 by 0.0007 points in C at +0.15 V, where the residue
-rings at about 70 MHz and the bench bounds the error by its last step (42.5 uV). This is listed in
-signoff/pending as crossed_settling. At ss_hot the converter draws 1.196 mW, just under the 1.2 mW that
-the specification sets at tt. The noise and gainsolve benches and the comparator's mismatch samples were
-not run at the crossings, and psrr ran on the nominal netlist only.
+Startup, offset, stability and settle ran on the cells of commit 59ca23c (``make crossed``, 2026-12-22),
+psrr and convert on the earlier cells of commit 8360a12 (2026-12-21), before the references were held
+still and the output common mode centred. They were not rerun on the present cells.
 
-Startup, offset, psrr and convert ran on commit 8360a12, stability on ffe8a31 and settle on cd0255b, all
-on 2026-12-21.
+ff_wcs misses the project's 2e-4 for every configuration in C and D at +0.15 V (0.0232 and 0.0212 %).
+The bench bounds a tail that still rings by its last step, and on the earlier cells the residue rang at
+about 70 MHz there. This is listed in signoff/pending as crossed_settling. Earlier misses at ff_cold and ss_bcs were read errors of the
+bench, which now reads on computed points (Design failures, "Settle reads between distant time points").
+At ss_hot the earlier converter drew 1.196 mW, just under the 1.2 mW that the specification sets at tt.
+The noise and gainsolve benches and the comparator's mismatch samples were not run at the crossings.

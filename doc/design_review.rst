@@ -279,6 +279,88 @@ repairs added N6 to N10.
      - breaks the calibration while gain_solve passes
      - gainsolve runs C and D alternating, led by two alternating samples, and compares R_CD with its
        static value.
-     - gainsolve ``toggle_cd_ppm``; project row toggle_cd (at most 50 ppm) at every corner. It misses at
-       fast (46.0, 37.1 and 67.5 ppm at tt, slow and fast in the clean-clone CI run of commit c9e82eb)
-       and is pending.
+     - gainsolve ``toggle_cd_ppm``; project row toggle_cd (at most 50 ppm) at every corner, met once
+       the references held still (23.7, 34.1 and 31.8 ppm at tt, slow and fast in ``signoff sim`` on
+       commit 59ca23c; V1)
+
+Review of the corners work
+--------------------------
+
+The schematic after the common-mode repair was reviewed against reruns of stage 3 at fast and tt and
+stage 1 at slow with vcm, vcmi, the taps and cmfb saved, one converter chunk at tt, and the settle and gain
+decks at three values of trtol. A second reading of those findings added W1 to W4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Bootstrapped switches closing on vcm took about 27 fC each from its 10 kohm tap, so at K = 1 vcm
+       fell 15 mV over 15 periods at fast, the taps followed, and toggle_cd read 67.5 ppm.
+     - breaks toggle_cd; biases every gain read
+     - The zero levels short the two halves' plates, C1 is reset from the amplifier's shorted outputs by
+       bootstrapped switches, and the refresh capacitors charge from refp and refn, so nothing closes on
+       vcm or a tap (Design failures, "Charge taken from vcm and the taps" and "Plate pairs shorted
+       across the halves").
+     - gainsolve and convert print ``reference_move_mv``, held to 1 mV at every corner by the project
+       rows reference_move_gain and reference_move_convert; toggle_cd at every corner
+   * - V2
+     - The output common mode settled 17 to 22 mV above vcm at every corner.
+     - costs swing at slow
+     - The output sources are 3.5 times the bias diode in place of 4.5 (Design failures, "Output common
+       mode above vcm").
+     - settle prints ``cm_offset_mv``, held within 10 mV by the project row common_mode_centre
+   * - V3
+     - Three warm-up samples left the output common mode moving by several millivolts through the reads.
+     - biases the mismatch samples
+     - Every stage deck warms up for ten samples, the first eight at reltol 1e-3 (Design failures,
+       "Common mode at the start of every stage deck").
+     - settle, gainsolve and psrr print the output common mode at their first and last reads
+   * - V4
+     - A stage deck spends most of its points near the phase edges, and trtol 14 or 30 moved R_CD by 8
+       to 14 ppm on the corners' gain deck.
+     - costs CI time
+     - Each deck keeps trtol 7 unless a check run at 7 on the same sequence shows that no printed figure
+       moves by more than a tenth of its budget (Design failures, "trtol of each deck").
+     - the check runs in Design failures; CPU minutes per bench in the README
+   * - V5
+     - The failure notes and the crossed-corners note read as logs.
+     - costs the reader
+     - Each failure note gives what failed, why and the fix in at most eight lines, and the crossed
+       corners fit one table.
+     - read at review
+   * - V6
+     - The converter is limited by its own quantization: an ideal pipeline with the measured gains gives
+       47.1 dB on the same 64 inputs against 46.21 dB on transistors.
+     - leaves the stretch row out of reach
+     - Stages 4 to 6 are to take fixed weights equal to their designed gain, and the model is to print an
+       ideal pipeline's SNDR beside its own.
+     - the model bench (signoff/pending, model)
+   * - W1
+     - With the output common mode 10 mV from vcm, plates moved between output-level nodes and vcm carried
+       about 15 fC a period into vcm.
+     - breaks V1
+     - No plate moves to vcm: the refresh capacitors charge from refp and refn and the zero levels short
+       the halves.
+     - ``reference_move_mv`` at every corner
+   * - W2
+     - The ladder's slowest mode is 0.86 us, so a deck whose clocked levels differ from its idle ones
+       waits about 23 periods.
+     - biases every gain read
+     - The clocked levels equal the idle ones, so the tap preset starts every deck where it stays.
+     - ``reference_move_mv`` against the idle levels at every read
+   * - W3
+     - 630 CPU-minutes need 7.4 busy cores in 85 minutes, and the landing CI kept 6.4 busy.
+     - CI cut off at 120 minutes
+     - The end budget is 540 CPU-minutes, and the trtol checks compare every printed gain figure.
+     - CPU minutes per bench beside the budget table in the README
+   * - W4
+     - A ladder stiff enough for 1 mV under the old load would drop the bench reference by 1.2 %.
+     - breaks convert_every_corner
+     - The ladder is unchanged, because nothing takes charge from it.
+     - convert at every corner

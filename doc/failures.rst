@@ -28,8 +28,8 @@ The first stage logic held C1's feedback switch closed through both phases in C 
 short would reset C1 while the stage sampled. A bootstrapped switch recharges its boost capacitor only
 while open, so this one was never boosted after power-up. Its gate sat at 0.85 to 1.1 V with the output
 at 0.4 to 0.7 V, stage 1 read gains of 1.104 in C and 1.147 in D against about 1.22, and the solve
-returned a negative 1/A. C1 now feeds back only in the amplify phase and is reset to vcm by its own
-bootstrapped switch while C and D sample, so that every bootstrapped switch opens once a period.
+returned a negative 1/A. C1 now feeds back only in the amplify phase and is reset by a bootstrapped
+switch of its own while C and D sample, so that every bootstrapped switch opens once a period.
 
 Time step bounded by the print step
 -----------------------------------
@@ -217,12 +217,12 @@ saved only 2 %, so they were not kept (signoff/pending, stage_cost).
 R_CD moves when C and D alternate
 ---------------------------------
 With the static blocks read late in the deck, ``signoff sim`` of the gain bench on commit c33bfa4
-(2026-12-21) read toggle_cd 80, 53 and 81 ppm against 50 at tt, slow and fast. At tt stage 1 read G_C
-95 ppm lower after D than after C (1.208770 against 1.208885) and G_D 27 ppm lower. The common-mode drift
-of the CI run of commit 22dfb76 had masked most of this (18.6 ppm). The previous residue of a C read is
-nearly the same after D as after C (-0.1927 and -0.1932 V at L0), and C's memory is 0.0012 %, so the
-change lies in the switching between the configurations. The cause is not found, and the row is pending
-(signoff/pending, toggle_cd).
+(2026-12-21) read toggle_cd 80, 53 and 81 ppm against 50 at tt, slow and fast, and the clean-clone CI
+run of commit c9e82eb still read 67.5 ppm at fast. Two causes were found, each moving the gains with the
+configuration mix: vcm and the taps drooped under the switches that closed on them ("Charge taken from
+vcm and the taps"), and the summing node's common mode followed C1's reset level ("Plate pairs shorted
+across the halves"). With both mended the gain bench read 23.7, 34.1 and 31.8 ppm at tt, slow and fast
+(``signoff sim`` on commit 59ca23c, 2026-12-22).
 
 Ladder taps at power-up
 -----------------------
@@ -284,12 +284,12 @@ the ff_cold and ss_bcs crossings). The settle deck now carries a source with a c
 Common mode at the start of every stage deck
 --------------------------------------------
 cmfb floats through the power-up, so each stage deck began with the amplifier's output common mode 60 to
-150 mV below its level (462 mV against 617 mV at slow), and the refresh closed about half the gap each
-period. The stage decks now hold cmfb at the bias diode's voltage, its level when the outputs rest at
-vcm, through the power-up by the same switch that holds the ladder's taps. In a scratch run of stage 1's
-gain deck at slow on 2026-12-21 the common mode then read 614.6, 616.9 and 617.7 mV at the first, fourth
-and twelfth samples (462.5, 589.0 and 617.0 mV without the hold), and the first residue lay 20 uV from
-its final value against 220 uV. The warm-up is now three samples instead of eight.
+150 mV below its level, and the refresh closes about half the gap each period. Holding cmfb at the bias
+diode's voltage through the power-up left 10 to 50 mV at the first sample, 655 mV against 602.5 mV at
+slow. Holding it at its settled level into the first sampling phase, a bench servo on the hold current,
+and the summing nodes preset to vcmi each left 7 to 110 mV. The stage decks therefore warm up for ten
+samples, the first eight at reltol 1e-3. The gain bench's common mode then still moves 0.7 to 1.3 mV over
+its reads, partly with configuration and residue (signoff/pending, common_mode_reads).
 
 Stages of a mismatch sample on one draw
 ---------------------------------------
@@ -301,3 +301,44 @@ its own deck read -0.027 %, because vcm sank 6.3 mV over the C and D reads with 
 ladder (``signoff sim`` of gainsolve, 2026-12-21), a state the converter never reaches. Each stage's
 whole one-stage deck now sits in a subcircuit of its own (stagedeck.stages_deck), so the stages share
 only the seed.
+
+Charge taken from vcm and the taps
+----------------------------------
+A bootstrapped switch takes its boost charge, about 27 fC, from its input each time it closes, and the
+ladder's vcm tap has 10 kohm behind it. The zero levels and C1's reset closed such switches on vcm, so at
+K = 1 vcm fell from 600.2 to 585.5 mV over 15 periods at fast and the taps with it (design review V1).
+The zero levels now short the two halves' plates, C1 is reset from the amplifier's shorted outputs, and
+the refresh capacitors charge from refp and refn, so no switch closes on vcm or a tap. The gain bench
+read vcm, t55 and t65 at most 0.111, 0.094 and 0.127 mV from their idle levels at tt, slow and fast
+(``signoff sim`` on commit 59ca23c, 2026-12-22). Each calibrated MDAC holds 194 devices in place of 230,
+with four bootstrapped switches fewer.
+
+Plate pairs shorted across the halves
+-------------------------------------
+A short across the halves sets the pair's difference but not its common mode, which the switches'
+injection sets. C1's pair, shorted while C and D sample, sat at 611, 567, 555 and 550 mV over four
+samples after B at fast, the summing node's common mode moved 23 mV with it, and toggle_cd read 124 ppm
+(scratch decks of 2026-12-22). 10 um transmission gates to the outputs left 20 uV of C1's difference at
+slow, a 4.6 ns tail, and toggle_cd read 155 ppm there. C1 is now reset by bootstrapped switches from the
+amplifier's outputs, whose boost charge the outputs supply (6.6 ppm at slow). The zero pairs of C2 and
+C4 sit up to 88 mV low from their input switches' injection but the same in every sample.
+
+Output common mode above vcm
+----------------------------
+The output common mode settled at 618, 626 and 625 mV at slow, tt and fast, with cmfb 12.8, 8.7 and
+5.4 mV above the bias diode (design review V2). The loop holds the outputs' distance from cmfb, so any
+current imbalance at cmfb equal to the diode moves the outputs one for one. With the output sources 3.5
+times the diode in place of 4.5 the common mode reads 2.0, 1.9 and -3.9 mV from vcm (``signoff sim`` of
+settle, 2026-12-22). Refresh capacitors of 120 and 180 fF, tried for a faster loop, moved the common mode
+by 0.58 and 1.5 mV over the last 8 ns of amplify at slow, so 60 fF was kept.
+
+trtol of each deck
+------------------
+A looser trtol cuts a stage deck's time points. Against trtol 7 on the same sequence, with a tenth of
+each printed figure's budget as the bound, settle at fast moved error_pct from 0.0077 to 0.0027 and
+0.0023 % at trtol 14 and 30 (bound 0.002 points) and cm_move from 0.047 to 0.066 and 0.090 mV (bound
+0.02 mV). A gain mismatch sample at tt (seed 1) at trtol 30 moved the stages' solved errors from +0.161,
++0.115 and +0.086 % to +0.226, +0.246 and +0.131 % (bound 0.03 points), and convert's weight decks read
+that sequence. Every deck keeps trtol 7 (scratch decks of commit 59ca23c, 2026-12-22), as the corners'
+gain deck did after design review V4. The converter chunk and the supply decks were not run at another
+trtol.

@@ -8,7 +8,8 @@ RECORD = 64
 CYCLES = 7
 # the record runs as chunks, each with its own power-up and warm-up; CI converts one
 CHUNKS = 4
-WARMUP = 2
+# vcmi starts about 20 mV high at the first clock and is within 1 mV of its level from the eleventh
+WARMUP = 10
 LATENCY = 4
 AMPLITUDE = 0.4 * 10 ** (-0.5 / 20)
 DECISIONS = [f"d{stage}{side}" for stage in range(1, 7) for side in "hl"] + ["fh", "fm", "fl"]

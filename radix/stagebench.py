@@ -154,9 +154,9 @@ def deltas(folder, header, netlist, vddd):
     return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
 
 
-# cmfb is held at its refresh level through the power-up (CMFB_PRESET), so the output common mode
-# starts within 3 mV of its level and is within 1 mV from the third sample on; floating, it started
-# 0.1 to 0.5 V away, and the refresh closed about half the gap each period, so eight samples were lost.
+# With cmfb held at its refresh level through the power-up (CMFB_PRESET) the output common mode still
+# starts 10 to 50 mV from its level, and vcmi about 20 mV, and both close about half the gap a period.
+# Ten samples, the first eight at the warm-up tolerance, leave under 1 mV.
 WARMUP = 10
 FULL = 0.38
 STATIC = [(config, level) for config in solve.CONFIGS for level in LEVELS for _ in range(2)]

@@ -75,7 +75,7 @@ def test_converter_deck_sets_its_step_limit_and_tolerance_after_the_header():
     from radix import converter
     deck = converter.deck(".include header.spice", 1.2)
     assert deck.index(".include header.spice") < deck.index(".option reltol=0.001") < deck.index(".tran")
-    assert ".tran 1n 1.2e-06 0 0.2n" in deck
+    assert ".tran 1n 1.6e-06 0 0.2n" in deck
     # power-up runs before the step limit applies, with steady supplies
     assert deck.index("optran 0 0 0 2n 2u 10n") < deck.index("\nrun")
     assert "vsupa supa 0 {vdd}" in deck and "pwl" not in deck

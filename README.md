@@ -80,10 +80,10 @@ and budgets not met are listed with their reasons in `signoff/pending`.
 | bias | constant-gm generator with start-up; ib1 to ib3 about 19 uA, ib4 to ib6 9 uA at typical; vcmi from a vdda/4 rppd divider |
 | ladder | rppd string from refp to refn, taps 0.50 to 0.70 V, 14 to 38 pF of cap_cmim on each tap |
 | clkgen | non-overlapping phi1, phi2 and early phi1e, phi2e from clk, kit standard cells |
-| ota_cal, ota_plain | two-stage Miller OTA with PMOS input pair and switched-capacitor CMFB; 39 to 44 dB; 257 uA and 41 uA at typical; ota_cal senses and refreshes its common mode through 60 fF capacitors and 5 um transmission gates, and shorts its outputs and its first-stage outputs through bootstrapped switches while the stage samples |
+| ota_cal, ota_plain | two-stage Miller OTA with PMOS input pair and switched-capacitor CMFB whose refresh capacitors charge from refp (p side) and refn (n side); 39 to 44 dB; ota_cal senses and refreshes its common mode through 60 fF capacitors and 5 um transmission gates, its output sources are 3.5 times the bias diode so that the outputs rest within 4 mV of vcm, and it shorts its outputs and its first-stage outputs through bootstrapped switches while the stage samples |
 | bootsw | bootstrapped NMOS switch, gate one supply above its input |
-| mdac_cal | C1 = C2 = 4 Cu, C3 = C4 = 1 Cu per side (Cu = 50 fF, each unit its own instance), top-plate switches, bootstrapped bottom-plate switches, reference switches; unused top plates held at vcmi and unused bottom plates at refn (p half) or refp (n half) |
-| mdac_plain | flip-around MDAC with C1 = C2 = 1 Cu and transmission gates |
+| mdac_cal | C1 = C2 = 4 Cu, C3 = C4 = 1 Cu per side (Cu = 50 fF, each unit its own instance), top-plate switches, bootstrapped bottom-plate switches, reference switches; zero levels by shorting the two halves' plates and C1's reset from the amplifier's shorted outputs, so that nothing takes charge from vcm or a tap; unused top plates held at vcmi and unused bottom plates at refn (p half) or refp (n half) |
+| mdac_plain | flip-around MDAC with C1 = C2 = 1 Cu and transmission gates; zero level by shorting the two halves' plates |
 | cmp | StrongARM latch with equal signal and threshold pairs, held by a latch stage |
 | stage_logic, stage_logic_plain | decision decode, switch drivers, k and s taken on the stage's early sampling edge |
 | decap | 4 pF of decoupling on each supply behind 10 ohm of rppd, one per stage |
@@ -94,7 +94,7 @@ The configurations of a calibrated stage are set by k and s:
 |---|---|---|---|---|---|---|
 | 0 | 1 | A | C1, C2 | C1 | C2 | 2 |
 | 0 | 0 | B | C3, C4 | C3 | C4 | 2 |
-| 1 | 0 | C | C2, C4 | C1 (reset to vcm while sampling) | C2, C4 to vcm | 1.25 |
+| 1 | 0 | C | C2, C4 | C1 (reset to the shorted outputs while sampling) | C2, C4 at zero | 1.25 |
 | 1 | 1 | D | as C, with C3 on the summing node | C1 | C2 | 1.25 |
 
 ## Use
@@ -103,7 +103,6 @@ The configurations of a calibrated stage are set by k and s:
 make sim       # whole converter at typical, one 16-sample chunk, prints its figures
 make test      # unit tests, then signoff run on every configuration in signoff/
 make crossed   # startup, offset, stability and settle at the crossed corners, outside CI
-make mismatch-gainsolve   # the ten gain mismatch samples at tt, outside CI
 ```
 
 The crossed corners (ss hot at 1.32 V, ff cold at 1.08 V, and each process against the other extreme of
