@@ -260,8 +260,8 @@ A mismatch sample of the gain bench reads each configuration at each level once 
 circuit (scratch run of commit 3030666 at tt, 2026-12-21) the single reads solved +0.117 % against
 -0.043 % for the whole bench, 0.13 of the 0.16 points through R_CD, which read 157 ppm low because C is
 read before D while the gain still rises. Over ten samples the worst stage read 0.019 to 0.187 % against
-0.3 %, so the row was met with this bias inside it. C stays ahead of D ("R_CD moves when C and D
-alternate"), and the cure is a settled common mode ("Common mode at the start of every stage deck").
+0.3 %, so the row was met with this bias inside it. With the references held still and ten warm-up
+samples the ten samples read 0.093 to 0.165 % in the clean-clone CI run of commit 5ca6ef6 (2026-12-22).
 
 Stability deck at slow
 ----------------------

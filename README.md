@@ -20,58 +20,45 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 ## Results
 
-Every figure is on the schematic, because no block is drawn yet. They come from the run of `.ci/run` on a
-clean clone of commit c9e82eb on 2026-12-21 (8 cores, empty HOME, three scratch ngspice runs beside it
-throughout), which ended SIGNOFF OPEN after 80 minutes, except the gain mismatch samples, which CI does not
-run (see below). The comparator offsets are the run's mean and 3 sigma over 30 samples.
+All figures are on the schematic, from `.ci/run` on a clean clone of commit 5ca6ef6 on 2026-12-22 (8 cores,
+empty HOME, nothing else running), which ended SIGNOFF OPEN with 22 of 29 rows met after 43.8 minutes.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical and convert_every_corner (project row): codes against an ideal quantizer of the inputs where stage 1 samples them | at most 1.0 LSB rms | 0.612 | 0.559 | 0.433 | met |
-| analog_power | at most 1.2 mW | 1.054 mW | 0.581 mW | 1.712 mW | met (judged at tt) |
-| convert: codes against the model | at most 1.0 LSB rms | no model | | | pending |
-| aperture_ps (convert): sampling instant before stage 1's reset control falls | printed | 448 ps | 859 ps | 327 ps | |
-| settling, slowest configuration | at most 0.1 % | 0.0086 % | 0.0052 % | 0.0039 % | met on the schematic; the row is to be judged on the extracted stage 1 |
-| settling_every_configuration (project row) | at most 0.02 % | 0.0086 % | 0.0052 % | 0.0039 % | met |
-| common_mode_move (project row): output common mode over the last 8 ns of amplify | at most 0.2 mV | 0.067 mV | 0.199 mV | 0.051 mV | met |
-| gain_solve, worst of stages 1 to 3 | at most 0.3 % | 0.044 % | 0.098 % | 0.066 % | met |
-| gain_solve_mismatch, worst of stages 1 to 3 in each of ten samples at tt, each stage with its own draw | at most 0.3 % | 0.150 % (samples from 0.053 to 0.150) | | | met outside CI (`make mismatch-gainsolve` on commit c9e82eb's code); pending, because CI does not run the samples |
-| memory (project row), worst configuration | at most 0.05 % | 0.0031 % | 0.0060 % | 0.0017 % | met |
-| toggle (project row), A and B toggled against static | at most 0.05 % | 0.0145 % | 0.0060 % | 0.0267 % | met |
-| toggle_cd (project row), R_CD toggled against static | at most 50 ppm | 46.0 ppm | 37.1 ppm | 67.5 ppm | pending (fast misses) |
-| supply_ripple, input-referred, worst of nominal and a 3-sigma amplifier mismatch case | at most 0.78 mV | 0.146 mV (nominal 0.107) | 0.228 mV (nominal 0.134) | 0.142 mV (nominal 0.124) | met; the row also needs the extracted layout |
+| convert_typical, convert_every_corner (project): codes against an ideal quantizer of the inputs where stage 1 samples them, one 16-sample chunk | at most 1.0 LSB rms | 0.612 | 0.500 | 0.433 | met |
+| convert: codes against the model | at most 1.0 LSB rms | | | | pending, no model |
+| analog_power | at most 1.2 mW | 1.047 mW | | | met (judged at tt) |
+| reference_move_convert and reference_move_gain (project): vcm, t55, t65 from idle | at most 1 mV | 0.116 and 0.111 mV | 0.065 and 0.094 mV | 0.183 and 0.127 mV | met |
+| settling and settling_every_configuration (project) | at most 0.1 % and 0.02 % | 0.0074 % | 0.0056 % | 0.0077 % | met; to be judged on the extracted stage 1 |
+| common_mode_move (project): over the last 8 ns of amplify | at most 0.2 mV | 0.063 mV | 0.123 mV | 0.047 mV | met |
+| common_mode_centre (project): output common mode from vcm | within 10 mV | +1.9 mV | +2.0 mV | -3.9 mV | met |
+| gain_solve, worst stage | at most 0.3 % | 0.023 % | 0.062 % | 0.020 % | met |
+| gain_solve_mismatch, worst stage in each of ten samples at tt | at most 0.3 % | 0.093 to 0.165 % | | | met |
+| toggle (project), A and B toggled | at most 0.05 % | 0.0047 % | 0.0020 % | 0.0060 % | met |
+| toggle_cd (project), R_CD toggled | at most 50 ppm | 23.7 ppm | 34.1 ppm | 31.8 ppm | met |
+| memory (project) | at most 0.05 % | 0.0045 % | 0.0032 % | 0.0011 % | met |
+| supply_ripple, worst of nominal and the 3-sigma amplifier case | at most 0.78 mV | 0.152 mV | 0.239 mV | 0.157 mV | met; to be judged on the extracted stage 1 |
 | comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.8 and 30.3 mV | | | met |
-| offset_systematic (project rows), no mismatch | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | met |
-| stability_differential and _common_mode, least phase margin | at least 60 and 45 deg | 67.9 and 103.7 deg | 67.4 and 97.2 deg | 69.1 and 104.7 deg | met |
+| offset_systematic_high and _low (project) | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | met |
+| stability_differential and _common_mode | at least 60 and 45 deg | 67.9 and 103.9 deg | 67.5 and 97.2 deg | 69.1 and 104.7 deg | met |
 | bias_startup | at most 5 us | 1.07 us | 0.75 us | 1.35 us | met |
-| noise_estimate (stretch, no limit) | | 271 uV rms | 233 uV rms | 309 uV rms | estimate |
-| sndr, logic and flow rows | | | | | pending (not built) |
+| noise_estimate (stretch) | | 270 uV rms | 233 uV rms | 309 uV rms | estimate |
+| sndr, logic and flow rows | | | | | pending, not built |
 
-Each converter figure is over one 16-sample chunk of a coherent 64-sample record (7 cycles, 2.19 MHz,
--0.5 dBFS), with stage 1 to 3 weights from the gains solved on transistors at that corner. `make
-sweep-convert` converts the whole record and prints the SNDR of code[9:0].
+CPU time of each bench in that run, from the benches' own counts of their ngspice runs, beside the budget
+of the architecture's "Simulation budget" (CPU-minutes with the cores shared):
 
-CPU time of each bench in that run, from the benches' own counts of their ngspice runs, against the budget
-in the architecture's "Simulation budget" (CPU-minutes with the cores shared):
-
-| Bench | Runs in that CI run | CPU-minutes | Budget at the end |
+| Bench | Runs | CPU-minutes | Budget at the end |
 |---|---|---|---|
-| convert | three corners, each with delta, three static stage decks and one 16-sample chunk | 136 | 150 |
-| gainsolve | three corners (182); the ten mismatch samples at tt run outside CI (191) | 182 (373 with the samples) | 250 |
-| psrr | three corners, nominal and 3-sigma mismatch, quiet and rippled | 50 | 60 |
-| settle | three corners | 17 | 20 |
-| offset, stability, startup, noise, and the bias fault | as listed | not counted | 30 and 50 |
-| Total | | 80 minutes wall without the samples | 630, at most 85 minutes on 8 cores |
+| convert | three corners, each with delta, three weight decks reading each level once and one 16-sample chunk | 72 | 110 |
+| gainsolve | three corners (89) and ten mismatch samples at tt (120) | 209 | 200 (signoff/pending, gainsolve_cost) |
+| psrr | three corners, nominal and 3-sigma case, quiet and rippled | 31 | 50 |
+| settle | three corners | 11 | 20 |
+| offset, stability, startup, noise, the bias fault, unit tests | as listed | 10 | 30 |
+| Total | | 333, 43.8 minutes wall | 540, at most 85 minutes |
 
-The converter chunk ran at 53 CPU-seconds a clock period at every corner, its power-up counted. A gain
-mismatch sample holds stages 1 to 3 in one deck, each stage's whole one-stage bench in a subcircuit of its
-own so that each takes its own draw, and reads each configuration at each level once after three warm-up
-samples. A sample took 18 to 20 CPU-minutes, and ten of them 191, so CI does not run them: the bench
-declines a seeded run unless RADIX_MISMATCH is set, and `make mismatch-gainsolve` runs them. On the nominal
-circuit the sample's single reads solve 0.13 points above the static blocks in stage 1 (+0.090 % against
--0.039 %), because the first read of each configuration follows another configuration. CI's 80 minutes
-miss the 70 asked (signoff/pending, ci_time), and the landing CI of commit 9577843 took 64 minutes. Rows
-and budgets not met are listed with their reasons in `signoff/pending`.
+The converter chunk ran at 27.8 to 28.7 CPU-seconds a clock period and settle at slow at about 10 a period,
+power-up included. Rows and budgets not met are listed with their reasons in `signoff/pending`.
 
 ## Blocks
 
@@ -103,6 +90,7 @@ The configurations of a calibrated stage are set by k and s:
 make sim       # whole converter at typical, one 16-sample chunk, prints its figures
 make test      # unit tests, then signoff run on every configuration in signoff/
 make crossed   # startup, offset, stability and settle at the crossed corners, outside CI
+make sweep-convert   # the whole coherent 64-sample record at every corner with the SNDR of code[9:0], outside CI
 ```
 
 The crossed corners (ss hot at 1.32 V, ff cold at 1.08 V, and each process against the other extreme of
