@@ -99,7 +99,7 @@ cwtopn top12n vss 2f ; wire
 * halves' plates gives the same zero difference with no reference at all.
 xzero2n bot2p c2z bot2n vss sg13_lv_nmos w=10u l=0.13u ; 6.5 kohm at slow, half per side as xrefn2p
 xzero2p bot2p c2zb bot2n vddd sg13_lv_pmos w=10u l=0.13u ; equal to the nmos
-xzero4n bot4p c4z bot4n vss sg13_lv_nmos w=6u l=0.13u ; about 11 kohm at slow, below c4's reference switches
+xzero4n bot4p c4z bot4n vss sg13_lv_nmos w=6u l=0.13u ; about 11 kohm at slow, half per side, below c4's reference switches
 xzero4p bot4p c4zb bot4n vddd sg13_lv_pmos w=6u l=0.13u ; equal to the nmos
 
 * c1's reset in c and d: its plates follow the amplifier's outputs, which its own reset shorts
