@@ -5,6 +5,8 @@ import numpy as np
 from radix import figures, solve, spice, stagedeck, waves
 
 LEVELS = (0.16, 0.36)
+# the stage under test and both kinds of next-stage load
+PARENTS = ("stage_cal", "stage_load", "stage_load_plain")
 
 
 def read_times(table, stage, count, vddd, period=stagedeck.PERIOD, back=0.0, prefix=""):
@@ -241,7 +243,7 @@ def measure_stage(stage, folder, header, netlist, delta, vddd, extra=True):
     # read its next sample's edges, as every other read has.
     lead = MEMORY if extra else []
     sequence = [STATIC[0]] * WARMUP + lead + STATIC + (TOGGLED if extra else [STATIC[0]])
-    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
+    preamble = spice.preamble(header, netlist, parents=PARENTS)
     spice.run(stagedeck.sequence_deck(preamble, stage, sequence, vddd, warmup=WARMUP), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")
     vin, vout, high, low = residues(table, stage, len(sequence), vddd)
@@ -279,7 +281,7 @@ def read_once(table, stage, sequence, vddd, delta, prefix=""):
 
 def measure_stage_once(stage, folder, header, netlist, delta, vddd):
     """Solve the gain of one calibrated stage from the static sequence with each level read once."""
-    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
+    preamble = spice.preamble(header, netlist, parents=PARENTS)
     spice.run(stagedeck.sequence_deck(preamble, stage, ONCE_SEQUENCE, vddd, warmup=WARMUP), folder, f"stage{stage}")
     table = waves.read_wrdata(folder / "sequence.txt")
     return read_once(table, stage, ONCE_SEQUENCE, vddd, delta)
@@ -288,7 +290,7 @@ def measure_stage_once(stage, folder, header, netlist, delta, vddd):
 def measure_stages_once(folder, header, netlist, delta, vddd):
     """Solve the gains of stages 1 to 3 for a mismatch sample, from one deck that holds all three
     (stages_deck), so that each stage carries its own draw."""
-    preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load", "stage_load_plain"))
+    preamble = spice.preamble(header, netlist, parents=PARENTS)
     spice.run(stagedeck.stages_deck(preamble, ONCE_SEQUENCE, vddd, warmup=WARMUP), folder, "stages")
     table = waves.read_wrdata(folder / "sequence.txt")
     return {stage: read_once(table, stage, ONCE_SEQUENCE, vddd, delta, stagedeck.bench_prefix(stage))
