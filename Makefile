@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff bench sweep-convert sweep-gainsolve crossed crossed-psrr crossed-convert clock-stop pending clean
+.PHONY: sim test unit signoff layout plots bench sweep-convert sweep-gainsolve crossed crossed-psrr crossed-convert clock-stop pending clean
 
 # whole converter at typical, one 16-sample chunk; make sweep-convert converts the whole record
 sim:
@@ -10,8 +10,21 @@ sim:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the drawn core: one Magic script draws ota_cal and mdac_cal and fails on any error of Magic's own rules
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	$(PYTHON_EXE) layout/extblock.py build/layout/ota_cal.gds ota_cal
+
+# doc/layout_*.png from the drawn cells
+plots: layout
+	$(PYTHON_EXE) layout/plot.py ota_cal mdac_cal
 
 test: unit signoff
 
@@ -43,7 +56,6 @@ crossed-convert:
 
 # reduced deck of the converter's time-step stop, outside CI (Design failures, "Time step collapse at
 # the clock edges"); with the 2 ns step limit it keeps, it prints "timestep too small"
-PDK_ROOT ?= /opt/pdk
 clock-stop:
 	rm -rf build/clock-stop && mkdir -p build/clock-stop
 	ln -s $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models build/clock-stop/models

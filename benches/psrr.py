@@ -36,7 +36,7 @@ FIRST_STAGE = (f"v({INSTANCE}.firstp)", f"v({INSTANCE}.firstn)")
 
 def device_path(name, model):
     """ngspice name of the PSP instance inside the kit's subcircuit for one amplifier device."""
-    return f"@n.{INSTANCE}.{name}.n{model}"
+    return f"@n.{INSTANCE}.{name.lower()}.n{model}"
 
 
 def run(folder, preamble, vddd, ripple, setup="", saved=()):
@@ -80,10 +80,13 @@ def main():
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
 
     # threshold sigma of each device, drawn as the kit draws it
-    devices = mismatch.subckt_devices(netlist.read_text(), AMPLIFIER, DEVICES)
+    # sizes from the schematic, instances from the netlist, where a drawn device may lie in parallel pieces
+    devices = mismatch.subckt_devices((spice.ROOT / "cells" / f"{AMPLIFIER}.spice").read_text(), AMPLIFIER, DEVICES)
+    parts = {name: mismatch.device_parts(netlist.read_text(), AMPLIFIER, name, device) for name, device in devices.items()}
     coefficients = mismatch.threshold_coefficients(mismatch.mismatch_library(header.read_text()).read_text())
     sigma = {name: mismatch.threshold_sigma(coefficients[device.model], device) for name, device in devices.items()}
-    transconductance = {name: f"{device_path(name, device.model)}[gm]" for name, device in devices.items()}
+    transconductance = {part: f"{device_path(part, device.model)}[gm]"
+                        for name, device in devices.items() for part in parts[name]}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         nominal_quiet = pool.submit(run, folder / "quiet", preamble, vddd, 0.0,
@@ -98,7 +101,7 @@ def main():
         positive_in, negative_in = sign_means(amplifier_in)
         open_loop = np.subtract(*sign_means(amplifier_out)) / (positive_in - negative_in)
         first_gain = -np.subtract(*sign_means(difference(inner, FIRST_STAGE))) / (positive_in - negative_in)
-        gm = {name: float(np.mean(inner[vector][FIRST:])) for name, vector in transconductance.items()}
+        gm = {name: sum(float(np.mean(inner[transconductance[part]][FIRST:])) for part in parts[name]) for name in devices}
         sensitivity = mismatch.offset_sensitivities(gm, first_gain, HALVES)
         shifts, sigma_offset = mismatch.worst_pattern(sensitivity, sigma, SIGMAS)
 
@@ -108,8 +111,8 @@ def main():
         # other sign. The shifts are set on the kit's PSP instances with alter, so no cell text
         # changes; alter replaces the instance's delvto, which is zero outside the kit's mismatch
         # libraries and a random draw inside them.
-        alters = "\n".join(f"alter {device_path(name, devices[name].model)}[delvto] = {shift:.6g}"
-                           for name, shift in shifts.items())
+        alters = "\n".join(f"alter {device_path(part, devices[name].model)}[delvto] = {shift:.6g}"
+                           for name, shift in shifts.items() for part in parts[name])
         mismatch_quiet = pool.submit(run, folder / "mismatch_quiet", preamble, vddd, 0.0, setup=alters,
                                      saved=SUMMING)
         mismatch_ripple = pool.submit(run, folder / "mismatch_ripple", preamble, vddd, RIPPLE, setup=alters)

@@ -168,6 +168,9 @@ foreach c a20 a12 p10
   echo "$c draws $&supply uA from vdda, output common mode $&output V"
 end
 
+* with the extracted amplifier at slow, ac failed to solve its operating point after op (singular matrix,
+* then timestep too small in the transient operating point); reset makes it start afresh, as op did
+reset
 ac dec 30 1e5 1e10
 let pm_dm = 1000
 let pm_cm = 1000

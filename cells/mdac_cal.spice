@@ -44,10 +44,6 @@ xpark1p bot1p p12 refn vss sg13_lv_nmos w=1u l=0.13u
 xpark2p bot2p p12 refn vss sg13_lv_nmos w=1u l=0.13u
 xpark4p bot4p p4 refn vss sg13_lv_nmos w=1u l=0.13u
 
-cwsump sump vss 3f ; wire
-cwoutp outp vss 5f ; wire
-cwtopp top12p vss 2f ; wire
-
 * n half: c1 and c2 of four units, c3 and c4 of one unit (cu = 50 fF)
 xc1n1 top12n bot1n cap_cmim w=5.77u l=5.77u
 xc1n2 top12n bot1n cap_cmim w=5.77u l=5.77u
@@ -88,10 +84,6 @@ xhold4n top4n p4 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
 xpark1n bot1n t12 refp vddd sg13_lv_pmos w=2u l=0.13u ; pmos for refp, as the reference switches
 xpark2n bot2n t12 refp vddd sg13_lv_pmos w=2u l=0.13u
 xpark4n bot4n t4 refp vddd sg13_lv_pmos w=2u l=0.13u
-
-cwsumn sumn vss 3f ; wire
-cwoutn outn vss 5f ; wire
-cwtopn top12n vss 2f ; wire
 
 * zero levels: each pair of plates shorted across the halves
 * A switch that closes on vcm takes charge from the ladder's 10 kohm tap every period (a bootstrapped

@@ -19,6 +19,7 @@ class Device:
     width: float
     length: float
     multiplier: float
+    nodes: tuple = ()
 
 
 def spice_number(text):
@@ -51,8 +52,8 @@ def threshold_coefficients(text):
     return found
 
 
-def subckt_devices(netlist_text, cell, names):
-    """Model and size of the named MOS instances of one subcircuit."""
+def subckt_lines(netlist_text, cell):
+    """Instance lines of one subcircuit, continuations joined and comments dropped."""
     lines = []
     inside = False
     for line in netlist_text.splitlines():
@@ -68,6 +69,12 @@ def subckt_devices(netlist_text, cell, names):
             lines[-1] += " " + line.strip()[1:]
         elif inside:
             lines.append(line.split(";")[0])
+    return lines
+
+
+def subckt_devices(netlist_text, cell, names):
+    """Model, size and terminals of the named MOS instances of one subcircuit."""
+    lines = subckt_lines(netlist_text, cell)
     found = {}
     for name in names:
         hits = [line.split() for line in lines if line.split()[0].lower() == name.lower()]
@@ -76,11 +83,28 @@ def subckt_devices(netlist_text, cell, names):
         words = hits[0]
         model = next((word for word in words[1:] if word.lower() in MODELS), None)
         parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        if model is None or "w" not in parameters or "l" not in parameters:
+        if model is None or "w" not in parameters or "l" not in parameters or words.index(model) != 5:
             raise ValueError(f"{cell}.{name} is not a sized low-voltage MOS device")
         found[name] = Device(model.lower(), spice_number(parameters["w"]), spice_number(parameters["l"]),
-                             spice_number(parameters.get("m", "1")))
+                             spice_number(parameters.get("m", "1")), tuple(word.lower() for word in words[1:5]))
     return found
+
+
+def device_parts(netlist_text, cell, name, device):
+    """Instances of a netlist's subcircuit that make up one device of the schematic: the device itself
+    where it keeps its name, else every instance of its model on its gate and body and on its pair of
+    drain and source in either order, as an extracted layout holds a device drawn as several in parallel."""
+    lines = [line.split() for line in subckt_lines(netlist_text, cell)]
+    named = [words[0] for words in lines if words[0].lower() == name.lower()]
+    if named:
+        return named
+    drain, gate, source, body = device.nodes
+    parts = [words[0] for words in lines if len(words) > 5 and words[5].lower() == device.model
+             and words[2].lower() == gate and words[4].lower() == body
+             and {words[1].lower(), words[3].lower()} == {drain, source}]
+    if not parts:
+        raise ValueError(f"{cell}.{name}: no instance on its terminals {' '.join(device.nodes)}")
+    return parts
 
 
 def threshold_sigma(coefficient, device):

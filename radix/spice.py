@@ -4,6 +4,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+from radix import fingers
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # plain lines ngspice prints on a healthy run that contain the word error
@@ -13,11 +15,15 @@ CPU_LABEL = "ngspice CPU seconds"
 
 
 def environment():
-    """Header and netlist that signoff hands a command bench, and its run folder."""
+    """Header and netlist that signoff hands a command bench, and its run folder. The netlist is
+    rewritten into the run folder with the extracted devices' fingers joined (radix.fingers)."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:
         raise RuntimeError("not run by signoff: " + ", ".join(missing) + " unset")
-    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = folder / "netlist.fingers.spice"
+    netlist.write_text(fingers.merge_fingers(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    return Path(os.environ["SIGNOFF_HEADER"]), netlist, folder
 
 
 def preamble(header, netlist, parents=()):

@@ -55,8 +55,10 @@ def test_mismatch_library_sits_beside_the_corner_library():
 
 def test_subckt_devices_read_sizes_of_the_named_cell_only():
     found = mismatch.subckt_devices(NETLIST, "ota_cal", ["xminp", "xmloadp"])
-    assert found["xminp"] == mismatch.Device("sg13_lv_pmos", pytest.approx(60e-6), pytest.approx(0.18e-6), 1.0)
-    assert found["xmloadp"] == mismatch.Device("sg13_lv_nmos", pytest.approx(8e-6), pytest.approx(0.18e-6), 2.0)
+    assert found["xminp"] == mismatch.Device("sg13_lv_pmos", pytest.approx(60e-6), pytest.approx(0.18e-6), 1.0,
+                                             ("firstp", "inp", "tail", "tail"))
+    assert found["xmloadp"] == mismatch.Device("sg13_lv_nmos", pytest.approx(8e-6), pytest.approx(0.18e-6), 2.0,
+                                               ("firstp", "mid", "vss", "vss"))
 
 
 @pytest.mark.parametrize("names", [["xminn"], ["xrmidp"]])
@@ -68,6 +70,33 @@ def test_subckt_devices_fail_on_a_missing_or_foreign_device(names):
 def test_subckt_devices_fail_on_a_garbled_size():
     with pytest.raises(ValueError):
         mismatch.subckt_devices(NETLIST.replace("w=60u", "w=u60"), "ota_cal", ["xminp"])
+
+
+EXTRACTED = """.subckt ota_cal inp inn outp outn vcm ib phi1 phi2 vdda vss
+X0 firstp inp tail tail sg13_lv_pmos w=15u l=0.18u ng=3
+X1 tail inp firstp tail sg13_lv_pmos w=15u l=0.18u ng=3
+X2 firstn inn tail tail sg13_lv_pmos w=15u l=0.18u ng=3
+X3 firstp inn tail tail sg13_lv_pmos w=15u l=0.18u ng=3
+X4 firstp inp tail vdda sg13_lv_pmos w=15u l=0.18u ng=3
+Cw0 firstp vss 1e-15
+.ends
+"""
+
+
+def test_device_parts_keep_a_named_device():
+    device = mismatch.subckt_devices(NETLIST, "ota_cal", ["xminp"])["xminp"]
+    assert mismatch.device_parts(NETLIST, "ota_cal", "xminp", device) == ["xminp"]
+
+
+def test_device_parts_find_parallel_pieces_in_either_orientation():
+    device = mismatch.subckt_devices(NETLIST, "ota_cal", ["xminp"])["xminp"]
+    assert mismatch.device_parts(EXTRACTED, "ota_cal", "xminp", device) == ["X0", "X1"]
+
+
+def test_device_parts_fail_where_nothing_matches():
+    device = mismatch.subckt_devices(NETLIST, "ota_cal", ["xmloadp"])["xmloadp"]
+    with pytest.raises(ValueError):
+        mismatch.device_parts(EXTRACTED, "ota_cal", "xmloadp", device)
 
 
 def test_threshold_sigma_follows_the_kit_area_law():
