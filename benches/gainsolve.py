@@ -18,6 +18,9 @@ def main():
 
     delta = stagebench.deltas(folder / "delta", header, netlist, vddd)
     print("delta_k (unit capacitors): " + ", ".join(f"{name} {delta[name]:.4f}" for name in solve.CONFIGS))
+    for name in solve.CONFIGS:
+        plates = ", ".join(f"C{plate} {units:.4f}" for plate, units in delta.plates[name].items())
+        print(f"configuration {name}: plates to the summing node (units) {plates}")
     if sample:
         stages = stagebench.measure_stages_once(folder / "stages", header, netlist, delta, vddd)
     else:

@@ -13,10 +13,12 @@ FIRST = stagebench.WARMUP
 # a closing sample launches the next input and configuration in the last read's amplify phase, as every
 # other read has
 SEQUENCE = READ + [("A", LEVELS["A"])]
-# the tail is read at the end of amplify and 4 ns and 8 ns before it
-SPACING = 4e-9
-# the common mode's move over the same 8 ns
-WINDOW = 2 * SPACING
+# The tail is read at the end of amplify and 2 ns and 4 ns before it. Reads 4 ns apart caught the
+# overshoot's peak near -8 ns in D at slow on the extracted core and bounded a tail that had all but
+# settled by its last 4 ns step.
+SPACING = 2e-9
+# the common mode's move over the last 8 ns
+WINDOW = 8e-9
 # the common-mode loop's control and its refresh level
 LOOP = ("v(xdut.xota.cmfb)", "v(ib1)")
 
@@ -26,7 +28,7 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     preamble = spice.preamble(header, netlist, parents=("stage_cal", "stage_load"))
     # every read falls on a point that ngspice computes
-    marks = stagedeck.read_marks(1, len(READ), (2 * SPACING, SPACING, 0.0))
+    marks = stagedeck.read_marks(1, len(READ), (WINDOW, 2 * SPACING, SPACING, 0.0))
     deck = stagedeck.sequence_deck(preamble, 1, SEQUENCE, vddd, marks=marks, saved=LOOP, warmup=FIRST)
     spice.run(deck, folder, "settle")
     table = waves.read_wrdata(folder / "sequence.txt")

@@ -37,11 +37,14 @@ xrefn4p bot4p c4dm refn vss sg13_lv_nmos w=0.5u l=0.13u
 * unused plates held: tops at vcmi, bottoms at refn here and at refp in the n half
 * Opposite references leave the pair's common mode at 0.6 V when a plate is parked, so no charge is
 * pumped into vcmi. With both halves at refn each change of configuration moved vcmi by 10 mV.
-xhold12p top12p p12 vcmi vss sg13_lv_nmos w=1u l=0.13u ; holds only, no speed needed
+* C1 and C2 must settle to their parked levels within the sampling phase of B: drawn, their plates couple
+* to C3's and C4's top plates, and at 1 um the park and hold switches left 3 mV on the plates at the end of
+* sampling at slow, which read as 0.024 % of the previous residue in B
+xhold12p top12p p12 vcmi vss sg13_lv_nmos w=4u l=0.13u ; about 1 ns with c1 and c2 at slow
 xhold3p top3p p3 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum, sits on the summing node in d
 xhold4p top4p p4 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
-xpark1p bot1p p12 refn vss sg13_lv_nmos w=1u l=0.13u
-xpark2p bot2p p12 refn vss sg13_lv_nmos w=1u l=0.13u
+xpark1p bot1p p12 refn vss sg13_lv_nmos w=4u l=0.13u ; about 1 ns into c1 at slow
+xpark2p bot2p p12 refn vss sg13_lv_nmos w=4u l=0.13u
 xpark4p bot4p p4 refn vss sg13_lv_nmos w=1u l=0.13u
 
 * n half: c1 and c2 of four units, c3 and c4 of one unit (cu = 50 fF)
@@ -78,11 +81,11 @@ xrefp4n bot4n c4dmb refp vddd sg13_lv_pmos w=1u l=0.13u
 xrefn4n bot4n c4dp refn vss sg13_lv_nmos w=0.5u l=0.13u
 
 * unused plates held: tops at vcmi, bottoms at refp
-xhold12n top12n p12 vcmi vss sg13_lv_nmos w=1u l=0.13u ; holds only, no speed needed
+xhold12n top12n p12 vcmi vss sg13_lv_nmos w=4u l=0.13u
 xhold3n top3n p3 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum, sits on the summing node in d
 xhold4n top4n p4 vcmi vss sg13_lv_nmos w=0.5u l=0.13u ; minimum
-xpark1n bot1n t12 refp vddd sg13_lv_pmos w=2u l=0.13u ; pmos for refp, as the reference switches
-xpark2n bot2n t12 refp vddd sg13_lv_pmos w=2u l=0.13u
+xpark1n bot1n t12 refp vddd sg13_lv_pmos w=4u l=0.13u ; pmos for refp, as wide as the nmos so that the halves carry equal junctions
+xpark2n bot2n t12 refp vddd sg13_lv_pmos w=4u l=0.13u
 xpark4n bot4n t4 refp vddd sg13_lv_pmos w=2u l=0.13u
 
 * zero levels: each pair of plates shorted across the halves

@@ -42,8 +42,9 @@ Where that test comes with a part not built yet, the row says so, and the part i
        the solved gain by -0.2 to -0.36 %.
      - breaks gain_solve
      - The solve carries a fixed parasitic delta_k per configuration, taken from the netlist by an AC run of
-       mdac_cal at the corner.
-     - gainsolve bench, which prints the delta_k it used
+       mdac_cal at the corner, which is the extracted layout since the core was drawn.
+     - gainsolve bench, which prints the delta_k it used; sumcap holds the summing node to 1.5 units in
+       every configuration (summing_node_capacitance)
    * - R5
      - If B only just settles to 0.1 %, C and D settle to 2.5e-4 and 5.4e-4 and bias R_CD.
      - breaks gain_solve at slow
@@ -364,3 +365,60 @@ decks at three values of trtol. A second reading of those findings added W1 to W
      - breaks convert_every_corner
      - The ladder is unchanged, because nothing takes charge from it.
      - convert at every corner
+
+Review of the drawn core
+------------------------
+
+The drawn ota_cal and mdac_cal were reviewed against their extracted netlists (the wiring capacitance of
+each net) and against settle, stability and sumcap runs on them at every corner, with the tails of the
+settle reads and the plates saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The first mdac_cal raised the summing node's capacitance beyond its capacitors from 0.50 to up to
+       1.36 units and coupled its bottom plates to each other and to refn (12.9 and 8.4 fF), and the
+       first ota_cal put 51 to 58 fF on firstp, outp and cmfb.
+     - costs crossover and settling margin
+     - Both floorplans were redrawn (Design failures, "Parasitics of the first drawn core"). The summing
+       node is held to 1.5 units, where the loop crossover in A at slow would fall to 120 MHz.
+     - summing_node_capacitance in mdac_cal's configuration and in adc.toml, open_loop_gain in
+       ota_cal's, stability on the extracted amplifier
+   * - X2
+     - Magic writes every finger as a device, which the kit's model reads with each finger's own end
+       effects (12 % more gate capacitance on two 2 um fingers).
+     - biases every extracted figure and costs 20 % more CPU time
+     - The command benches join the parallel fingers of drawn devices into one instance of ng fingers
+       (Design failures, "Fingers of the extracted devices").
+     - ``radix.fingers`` and its tests; settle, psrr, gainsolve, convert and sumcap on the joined netlist
+   * - X3
+     - Settle's reads 8, 4 and 0 ns before the end met the overshoot's peak in D at slow and bounded a
+       tail that had settled to a few uV at 0.033 %.
+     - hides the settling margin
+     - The reads fall 4, 2 and 0 ns before the end (Design failures, "Tail reads of the settle bench").
+     - settle bench at every corner
+   * - X4
+     - The solve took the capacitor ratios as exact. On the drawn array the top plates couple to other
+       units' bottom plates (C1's 3.26 and 2.57 fF to bot1 and bot2, C3's 0.44 fF to bot2), and the
+       solved gain came out 0.71 to 0.90 % high.
+     - breaks gain_solve
+     - The delta deck reads each plate's capacitance to the summing node in every configuration, and the
+       solve takes each configuration's feedback capacitance and ideal gain from them (solve.Drawn), as
+       the engine is to take them as constants of the extracted layout beside delta_k (Design failures,
+       "Capacitor ratios as drawn").
+     - gainsolve and sumcap print the plates; gain_solve at every corner
+   * - X5
+     - Drawn, C1's and C2's plates couple to C3's and C4's top plates, and at slow their 1 um park and
+       hold switches left 3 to 6 mV of the previous sample on them at the end of sampling, so B read
+       0.024 to 0.030 % of the previous residue and the toggled gains moved 0.0505 %.
+     - breaks toggle at slow
+     - The park and hold switches of C1 and C2 are 4 um on both halves (Design failures, "Parked plates
+       at slow").
+     - memory and toggle rows at every corner

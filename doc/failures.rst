@@ -3,7 +3,7 @@ Design failures
 
 Each design failure of the converter is given in the order it was met, with its cause and fix. Every
 figure is on the schematic and comes from scratch ngspice runs of the cells named, made on 2026-12-19 and
-2026-12-20, unless the entry names its run.
+2026-12-20, unless the entry names its run or the drawn core.
 
 Signal switches at 1.08 V
 -------------------------
@@ -342,3 +342,62 @@ each printed figure's budget as the bound, settle at fast moved error_pct from 0
 that sequence. Every deck keeps trtol 7 (scratch decks of commit 59ca23c, 2026-12-22), as the corners'
 gain deck did after design review V4. The converter chunk and the supply decks were not run at another
 trtol.
+
+Parasitics of the first drawn core
+----------------------------------
+Extracted, the first cut of mdac_cal carried 20.7 fF on C1 and C2's top plates (9.1 fF of it to vss from
+a TopMetal1 spine) and 10.1 fF on the summing node, so the summing node's capacitance beyond its nominal
+capacitors rose from 0.50 to 1.11 to 1.36 units. Its bottom plates ran in parallel Metal4 trunks under
+the array with 57 to 61 fF each, 12.9 fF from bot1p to bot2p and 8.4 fF to refn. The first ota_cal
+carried 51.5, 51.7 and 58.2 fF on firstp, outp and cmfb, and the loop crossover in A fell from 136 to
+126 MHz at tt. The top plates now join plate to plate, each bottom plate has its own trunk 3.2 um from
+the next, and the amplifier's drains sit on inner strips with cmfb on a short trunk: 1.04 to 1.27 units,
+21.5, 30.2 and 25.8 fF, and 133.8 MHz (signoff sim on the drawn core, 2026-12-22).
+
+Fingers of the extracted devices
+--------------------------------
+Magic writes each finger of a drawn transistor as a device of its own, and the kit's model gives every
+one its own end effects: two 2 um fingers carry 12 % more gate capacitance than one w = 4u, ng = 2
+device with the same drain current (scratch deck at tt). With the fingers as drawn, settle at slow
+bounded D at 0.066 % and cost 261 CPU-seconds against 217 with them joined. The command benches now join
+the parallel fingers of every drawn device (pre_layout=0) into one instance of ng fingers, as the
+schematic and the kit's model hold a multi-finger device (radix.fingers). The plain decks simulate the
+netlist as signoff writes it.
+
+Operating point of the stability deck
+-------------------------------------
+With the extracted amplifier at slow, ac failed to find its operating point after op had found one by
+source stepping (a singular matrix, then timestep too small in the transient operating point). A reset
+between op and ac makes ac start from scratch as op did, and the deck reads 65.9 deg in A at slow.
+
+Tail reads of the settle bench
+------------------------------
+The settle bench read each tail 8, 4 and 0 ns before the end of amplify and bounds a tail that is not
+geometric by its last step. On the drawn core at slow the overshoot peaks near -8 ns in D, so the reads
+(-93, -37 and 0 uV from the last) bounded D at 0.033 %, while the computed points at -4.05, -3.00, -1.61
+and -0.08 ns read -36.5, -17.3, -4.3 and +0.3 uV. The reads now fall 4, 2 and 0 ns before the end. D
+reads 0.0006 % at slow and A 0.0042 %, the worst (signoff sim of settle on the drawn core, 2026-12-22).
+
+Capacitor ratios as drawn
+-------------------------
+On the drawn core the gain bench solved stage 1's gain 0.82 % above its measured gain at tt (0.71 to
+0.90 % over the corners), with A read as 167 where the amplifier has 112. Each top plate couples to other
+units' bottom plates: C1's top plate 3.26 fF to bot1 and 2.57 fF to bot2, C3's 0.20 and 0.44 fF to bot1
+and bot2, which join the signal path in D but not in C. The solve took the capacitor ratios as exact, and
+the 0.44 fF alone moves the solved gain by 1.3 %. The delta deck now also drives each plate alone and
+reads its capacitance to the summing node in every configuration, and the solve takes each
+configuration's feedback capacitance and ideal gain from these, as it takes delta_k. On the same gains the
+errors are 0.035, 0.062 and 0.022 % for stages 1 to 3 at tt (gainsolve in signoff sim, 2026-12-22).
+
+Parked plates at slow
+---------------------
+On the drawn core at slow, B read 0.024 to 0.030 % of the previous residue (memory), and the A and B gains
+with S toggled moved 0.0505 % in stage 3, against 0.003 % and 0.002 % on the schematic. Read between the
+two B samples of the memory block, after residues of +0.38 and -0.38 V, C1's and C2's bottom plates still
+differed by 6.5 and 5.4 mV and their top plate by 3.2 mV at the end of sampling, settling through the
+1 um park and hold switches with about 4.5 ns (C1 and 36 fF of wiring against 20 kohm). Drawn, those
+plates couple to C3's and C4's top plates by 0.2 to 1.8 fF, so the rest of their settling reached B's
+summing node in amplify. The park and hold switches of C1 and C2 are now 4 um on both halves, 1 to 2 ns,
+which added 0.08 units to the summing node in A. An 8 um pmos on the n half against the 4 um nmos left the
+zero pair's halves with unequal junctions, and toggle_cd read 83 ppm at tt where equal widths read 36 ppm
+(gainsolve and scratch decks on the drawn core, 2026-12-22).

@@ -459,6 +459,12 @@ proc ota_box {layer s u1 y1 u2 y2} {
     paint_box $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
 }
 
+# plate tab on one side of the axis with its via stack
+proc ota_plate_tab {layer s box x y from to} {
+    ota_box $layer $s {*}$box
+    ota_stack [expr {$s * $x}] $y $from $to
+}
+
 proc ota_hline {layer y x1 x2 {w 0.2}} {
     wire $layer $w $x1 $y $x2 $y
 }
@@ -751,6 +757,14 @@ proc ota_inverters {} {
     ota_hline metal3 26.3 -28.51 -21.0
 }
 
+# metal3 from a switch pad to a metal4 riser up to its line
+proc ota_riser {pad x y target} {
+    ota_hline metal3 $y $pad $x
+    ota_stack $x $y 3 4
+    ota_vline metal4 $x $y $target
+    ota_stack $x $target 3 4
+}
+
 # the two reset switches, stacked on the axis; the first-stage one on top, since a fF
 # on firstp costs the second pole more than one on the loaded outputs
 proc ota_resets {} {
@@ -758,21 +772,10 @@ proc ota_resets {} {
     instance_at xresetfirst bootsw -7.0 27.6
 
     foreach s {-1 1} {
-        # first-stage outputs
+        # first-stage outputs, then the outputs with their riser kept 1.8 um from the first stage's
         set pad [expr {$s * 6.3}]
-        set x [expr {$s * 7.6}]
-        ota_hline metal3 33.6 $pad $x
-        ota_stack $x 33.6 3 4
-        set target [expr {$s < 0 ? 46.62 : 42.78}]
-        ota_vline metal4 $x 33.6 $target
-        ota_stack $x $target 3 4
-        # outputs, their riser kept 1.8 um from the first stage's
-        set x [expr {$s * 9.4}]
-        ota_hline metal3 20.6 $pad $x
-        ota_stack $x 20.6 3 4
-        set target [expr {$s < 0 ? 45.4 : 44.0}]
-        ota_vline metal4 $x 20.6 $target
-        ota_stack $x $target 3 4
+        ota_riser $pad [expr {$s * 7.6}] 33.6 [expr {$s < 0 ? 46.62 : 42.78}]
+        ota_riser $pad [expr {$s * 9.4}] 20.6 [expr {$s < 0 ? 45.4 : 44.0}]
         # rails
         foreach y {14.9 27.9} {
             ota_hline metal2 $y [expr {$s * 7.0}] [expr {$s * 19.3}] 0.6
@@ -863,31 +866,25 @@ proc ota_half {s} {
     ota_hline metal3 66.12 $xz [expr {$s * 16.1}]
     ota_tie $xz 65.41 64.95
     ota_hline metal3 64.95 $xz [expr {$s * 19.3}]
-    ota_box metal5 $s 28.5 62.0 27.5 63.0
-    ota_stack [expr {$s * 28.0}] 62.4 3 5
+    ota_plate_tab metal5 $s {28.5 62.0 27.5 63.0} 28.0 62.4 3 5
     ota_hline metal3 62.4 [expr {$s * 42.0}] [expr {$s * 14.5}]
     pin out$h metal3 [expr {$s * 41.0}] 62.25 [expr {$s * 40.4}] 62.55
 
     # sense and refresh caps
     ota_cap xcs$h [expr {$s * 37.5}] 56.8 6.2
     ota_cap xcr$h [expr {$s * 28.5}] 56.8 6.2
-    ota_box metal6 $s 40.4 53.9 42.9 59.7
-    ota_stack [expr {$s * 42.0}] 56.8 4 6
+    ota_plate_tab metal6 $s {40.4 53.9 42.9 59.7} 42.0 56.8 4 6
     ota_vline metal4 [expr {$s * 42.0}] 56.8 62.4
     ota_via via3 [expr {$s * 42.0}] 62.4
-    ota_box metal5 $s 34.4 52.2 33.4 53.3
-    ota_stack [expr {$s * 33.9}] 52.6 4 5
+    ota_plate_tab metal5 $s {34.4 52.2 33.4 53.3} 33.9 52.6 4 5
     ota_vline metal4 [expr {$s * 33.9}] 46.3 52.6
     ota_via via3 [expr {$s * 33.9}] 46.3
-    ota_box metal5 $s 33.9 60.3 34.9 61.4
-    ota_stack [expr {$s * 34.4}] 61.1 3 5
+    ota_plate_tab metal5 $s {33.9 60.3 34.9 61.4} 34.4 61.1 3 5
     ota_hline metal3 61.1 [expr {$s * 34.4}] [expr {$s * 18.5}]
-    ota_box metal6 $s 25.6 53.9 22.1 59.7
-    ota_stack [expr {$s * 23.0}] 56.8 4 6
+    ota_plate_tab metal6 $s {25.6 53.9 22.1 59.7} 23.0 56.8 4 6
     ota_vline metal4 [expr {$s * 23.0}] 53.2 56.8
     ota_via via3 [expr {$s * 23.0}] 53.2
-    ota_box metal5 $s 29.0 52.2 28.0 53.3
-    ota_stack [expr {$s * 28.5}] 52.6 3 5
+    ota_plate_tab metal5 $s {29.0 52.2 28.0 53.3} 28.5 52.6 3 5
 
     # refresh switches: to out, to ref (phi1), to ib (phi1), to cmfb
     set prefix [expr {$s < 0 ? "xsa" : "xsb"}]
@@ -1324,7 +1321,7 @@ proc draw_mdac_cal {} {
         xhold3 sg13_lv_nmos 0.5 -38.4 vcmi top3 p3
         xtop3 sg13_lv_nmos 2 -33.1 top3 sum t3
         xreset sg13_lv_nmos 2 -27.8 sum vcmi rst
-        xhold12 sg13_lv_nmos 1 -22.5 vcmi top12 p12
+        xhold12 sg13_lv_nmos 4 -22.5 vcmi top12 p12
         xtop12 sg13_lv_nmos 8 -17.2 top12 sum t12
         xtop4 sg13_lv_nmos 2 -11.9 sum top4 t4
         xhold4 sg13_lv_nmos 0.5 -6.6 top4 vcmi p4
@@ -1407,8 +1404,8 @@ proc draw_mdac_cal {} {
         -85.0 3 {xpark3p sg13_lv_nmos 1 t12 refn} {xpark3n sg13_lv_pmos 2 p12 refp}
         -71.0 2 {xrefn2p sg13_lv_nmos 2 c2dm refn} {xrefn2n sg13_lv_nmos 2 c2dp refn}
         -64.4 2 {xrefp2p sg13_lv_pmos 4 c2dpb refp} {xrefp2n sg13_lv_pmos 4 c2dmb refp}
-        -57.0 2 {xpark2p sg13_lv_nmos 1 p12 refn} {xpark2n sg13_lv_pmos 2 t12 refp}
-        -43.0 1 {xpark1p sg13_lv_nmos 1 p12 refn} {xpark1n sg13_lv_pmos 2 t12 refp}
+        -57.0 2 {xpark2p sg13_lv_nmos 4 p12 refn} {xpark2n sg13_lv_pmos 4 t12 refp}
+        -43.0 1 {xpark1p sg13_lv_nmos 4 p12 refn} {xpark1n sg13_lv_pmos 4 t12 refp}
         -24.1 4 {xrefp4p sg13_lv_pmos 1 c4dpb refp} {xrefp4n sg13_lv_pmos 1 c4dmb refp}
         -16.0 4 {xrefn4p sg13_lv_nmos 0.5 c4dm refn} {xrefn4n sg13_lv_nmos 0.5 c4dp refn}
         -9.4 4 {xpark4p sg13_lv_nmos 1 p4 refn} {xpark4n sg13_lv_pmos 2 t4 refp}

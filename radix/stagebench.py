@@ -150,10 +150,16 @@ def parse_prints(log, names):
 
 
 def deltas(folder, header, netlist, vddd):
-    """delta_k: summing-node capacitance beyond the nominal capacitors, in unit capacitors."""
+    """delta_k, the summing-node capacitance beyond the nominal capacitors, and each plate's
+    capacitance to the summing node in each configuration, in unit capacitors (solve.Drawn)."""
     log = spice.run(stagedeck.delta_deck(spice.preamble(header, netlist), vddd), folder, "delta")
-    units = parse_prints(log, [f"units{config.lower()}" for config in solve.CONFIGS])
-    return {config: units[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
+    names = [f"{kind}{config.lower()}{plate}" for config in solve.CONFIGS
+             for kind, plate in [("units", "")] + [("plate", plate) for plate in range(1, 5)]]
+    values = parse_prints(log, names)
+    delta = {config: values[f"units{config.lower()}"] - solve.SUMMING[config] for config in solve.CONFIGS}
+    plates = {config: {plate: values[f"plate{config.lower()}{plate}"] for plate in range(1, 5)}
+              for config in solve.CONFIGS}
+    return solve.Drawn(delta, plates)
 
 
 # With cmfb held at its refresh level through the power-up (CMFB_PRESET) the output common mode still

@@ -262,15 +262,21 @@ DELTA_CONTROLS = {"A": (1, 0, 0), "B": (0, 1, 1), "C": (1, 0, 1), "D": (1, 1, 1)
 
 
 def delta_deck(preamble, vddd):
-    """Summing-node capacitance of mdac_cal in each configuration's amplify phase, in unit capacitors."""
-    forced = "\n".join(f"vbottom{cap}{side} xm.bot{cap}{side} 0 0.6" for cap in range(1, 5) for side in "pn")
+    """Summing-node capacitance of mdac_cal in each configuration's amplify phase, and each p plate's
+    capacitance to the summing node, in unit capacitors."""
+    forced = "\n".join(f"vbottom{cap}{side} xm.bot{cap}{side} 0 dc 0.6 ac 0" for cap in range(1, 5) for side in "pn")
     runs = []
     for config in solve.CONFIGS:
         t12, t3, t4 = DELTA_CONTROLS[config]
         holds = "\n".join(f"alter vp{name} dc = {(1 - on) * vddd}" for name, on in (("12", t12), ("3", t3), ("4", t4)))
+        # then each p plate driven with the summing node held: its capacitance to the summing node
+        plates = "\n".join(f"alter vbottom{plate}p acmag = 1\nrun\nalter vbottom{plate}p acmag = 0\n"
+                            f"let plate{config.lower()}{plate} = imag(i(vsum)) / -imag(i(vunit))\n"
+                            f"print plate{config.lower()}{plate}" for plate in range(1, 5))
         runs.append(f"alter vt12 dc = {t12 * vddd}\nalter vt3 dc = {t3 * vddd}\n"
-                    f"alter vt4 dc = {t4 * vddd}\n{holds}\nrun\n"
-                    f"let units{config.lower()} = -imag(i(vsum)) / -imag(i(vunit))\nprint units{config.lower()}")
+                    f"alter vt4 dc = {t4 * vddd}\n{holds}\nalter vsum acmag = 1\nrun\n"
+                    f"let units{config.lower()} = -imag(i(vsum)) / -imag(i(vunit))\nprint units{config.lower()}\n"
+                    f"alter vsum acmag = 0\n{plates}")
     body = "\n".join(runs)
     return f"""* summing-node capacitance by configuration
 {preamble}

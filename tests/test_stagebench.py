@@ -243,11 +243,30 @@ def test_delta_deck_sets_every_configuration():
     for config in solve.CONFIGS:
         assert f"print units{config.lower()}" in deck
     assert deck.count("alter vt12 dc = 1.2") == 3
+    # each p plate is driven alone once in every configuration, and released after its run
+    for plate in range(1, 5):
+        assert deck.count(f"alter vbottom{plate}p acmag = 1") == 4
+        assert deck.count(f"alter vbottom{plate}p acmag = 0") == 4
+        assert f"print platea{plate}" in deck
     assert stagebench.parse_prints("unitsa = 8.5\n", ["unitsa"]) == {"unitsa": 8.5}
     with pytest.raises(ValueError):
         stagebench.parse_prints("unitsa = 8.5\nunitsa = 8.6\n", ["unitsa"])
     with pytest.raises(ValueError):
         stagebench.parse_prints("", ["unitsa"])
+
+
+def test_deltas_read_the_summing_node_and_every_plate(monkeypatch, tmp_path):
+    values = {"a": 8.9, "b": 2.7, "c": 10.0, "d": 11.1}
+    log = "".join(f"units{config} = {value}\n" + "".join(f"plate{config}{plate} = {plate + 0.01}\n" for plate in range(1, 5))
+                  for config, value in values.items())
+    monkeypatch.setattr(stagebench.spice, "run", lambda deck, folder, name: log)
+    monkeypatch.setattr(stagebench.spice, "preamble", lambda header, netlist: "")
+    drawn = stagebench.deltas(tmp_path, None, None, 1.2)
+    assert drawn["A"] == pytest.approx(0.9) and drawn["D"] == pytest.approx(1.1)
+    assert drawn.plates["C"] == {1: 1.01, 2: 2.01, 3: 3.01, 4: 4.01}
+    with pytest.raises(ValueError):
+        monkeypatch.setattr(stagebench.spice, "run", lambda deck, folder, name: log.replace("plated3", "plate_d3"))
+        stagebench.deltas(tmp_path, None, None, 1.2)
 
 
 def test_parse_prints_reads_a_measure_line_as_ngspice_pads_it():
@@ -513,7 +532,9 @@ def run_gainsolve(monkeypatch, capsys, tmp_path, seed):
                 "common_mode": (0.61, 0.6101 - 0.0004 * (stage == 2)), "reference_move": 3e-4 / stage}
 
     monkeypatch.setattr(bench.spice, "environment", lambda: (tmp_path, tmp_path, tmp_path))
-    monkeypatch.setattr(bench.stagebench, "deltas", lambda *args: delta)
+    plates = {"A": {1: 4, 2: 4, 3: 0, 4: 0}, "B": {1: 0, 2: 0, 3: 1, 4: 1},
+              "C": {1: 4, 2: 4, 3: 0, 4: 1}, "D": {1: 4, 2: 4, 3: 1, 4: 1}}
+    monkeypatch.setattr(bench.stagebench, "deltas", lambda *args: solve.Drawn(delta, plates))
     monkeypatch.setattr(bench.stagebench, "measure_stages_once", once)
     monkeypatch.setattr(bench.stagebench, "measure_stage", whole)
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
