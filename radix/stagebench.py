@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -149,10 +150,27 @@ def parse_prints(log, names):
     return values
 
 
+def nominal_header(text):
+    """The header of a mismatch sample with the kit's mismatch sections swapped for their nominal ones."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().endswith("_mismatch"):
+            line = f"{words[0]} {words[1]} {words[2][:-len('_mismatch')]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def deltas(folder, header, netlist, vddd):
     """delta_k, the summing-node capacitance beyond the nominal capacitors, and each plate's
-    capacitance to the summing node in each configuration, in unit capacitors (solve.Drawn)."""
-    log = spice.run(stagedeck.delta_deck(spice.preamble(header, netlist), vddd), folder, "delta")
+    capacitance to the summing node in each configuration, in unit capacitors (solve.Drawn). These are
+    constants of the drawn layout that the engine carries, so a mismatch sample reads them without its
+    draw: an instance of its own would bring a random draw of the plates into the solve."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = folder / "header.nominal.spice"
+    nominal.write_text(nominal_header(Path(header).read_text()))
+    log = spice.run(stagedeck.delta_deck(spice.preamble(nominal, netlist), vddd), folder, "delta")
     names = [f"{kind}{config.lower()}{plate}" for config in solve.CONFIGS
              for kind, plate in [("units", "")] + [("plate", plate) for plate in range(1, 5)]]
     values = parse_prints(log, names)

@@ -261,12 +261,32 @@ def test_deltas_read_the_summing_node_and_every_plate(monkeypatch, tmp_path):
                   for config, value in values.items())
     monkeypatch.setattr(stagebench.spice, "run", lambda deck, folder, name: log)
     monkeypatch.setattr(stagebench.spice, "preamble", lambda header, netlist: "")
-    drawn = stagebench.deltas(tmp_path, None, None, 1.2)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerCAP.lib cap_typ_mismatch\n")
+    drawn = stagebench.deltas(tmp_path, header, None, 1.2)
+    assert (tmp_path / "header.nominal.spice").read_text() == ".lib /kit/cornerCAP.lib cap_typ\n"
     assert drawn["A"] == pytest.approx(0.9) and drawn["D"] == pytest.approx(1.1)
     assert drawn.plates["C"] == {1: 1.01, 2: 2.01, 3: 3.01, 4: 4.01}
     with pytest.raises(ValueError):
         monkeypatch.setattr(stagebench.spice, "run", lambda deck, folder, name: log.replace("plated3", "plate_d3"))
-        stagebench.deltas(tmp_path, None, None, 1.2)
+        stagebench.deltas(tmp_path, header, None, 1.2)
+
+
+def test_nominal_header_drops_only_the_mismatch_sections():
+    header = """* tt sample 2
+.lib /kit/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/cornerCAP.lib cap_typ_mismatch
+.lib /kit/cornerDIO.lib dio_tt
+.option seed=2 method=gear reltol=1e-4
+"""
+    assert stagebench.nominal_header(header) == """* tt sample 2
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerCAP.lib cap_typ
+.lib /kit/cornerDIO.lib dio_tt
+.option seed=2 method=gear reltol=1e-4
+"""
+    corner = ".lib /kit/cornerCAP.lib cap_wcs\n"
+    assert stagebench.nominal_header(corner) == corner
 
 
 def test_parse_prints_reads_a_measure_line_as_ngspice_pads_it():

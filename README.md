@@ -20,27 +20,33 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 ## Results
 
-All figures are on the schematic, from `.ci/run` on a clean clone of commit 5ca6ef6 on 2026-12-22 (8 cores,
-empty HOME, nothing else running), which ended SIGNOFF OPEN with 22 of 29 rows met after 43.8 minutes.
+The figures below are from `.ci/run` on a clean clone of commit 9c0b2b1 on 2026-12-22 (8 cores, empty
+HOME, nothing else running), with ota_cal and mdac_cal of stages 1 to 3 extracted from the drawn core and
+the other cells on the schematic. That run ended SIGNOFF FAIL after 43.0 minutes, because
+gain_solve_mismatch missed (listed since in signoff/pending), so it did not reach ota_cal.toml and
+mdac_cal.toml; those two passed in `signoff run` alone on the same layout. No clean-clone run has been
+made since.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical, convert_every_corner (project): codes against an ideal quantizer of the inputs where stage 1 samples them, one 16-sample chunk | at most 1.0 LSB rms | 0.612 | 0.500 | 0.433 | met |
+| convert_typical, convert_every_corner (project): codes against an ideal quantizer of the inputs where stage 1 samples them, one 16-sample chunk | at most 1.0 LSB rms | 0.612 | worst 0.661 over the corners | | met |
 | convert: codes against the model | at most 1.0 LSB rms | | | | pending, no model |
 | analog_power | at most 1.2 mW | 1.047 mW | | | met (judged at tt) |
 | reference_move_convert and reference_move_gain (project): vcm, t55, t65 from idle | at most 1 mV | 0.116 and 0.111 mV | 0.065 and 0.094 mV | 0.183 and 0.127 mV | met |
-| settling and settling_every_configuration (project) | at most 0.1 % and 0.02 % | 0.0074 % | 0.0056 % | 0.0077 % | met; to be judged on the extracted stage 1 |
+| settling and settling_every_configuration (project), extracted | at most 0.1 % and 0.02 % | | worst 0.0043 % | | met |
 | common_mode_move (project): over the last 8 ns of amplify | at most 0.2 mV | 0.063 mV | 0.123 mV | 0.047 mV | met |
 | common_mode_centre (project): output common mode from vcm | within 10 mV | +1.9 mV | +2.0 mV | -3.9 mV | met |
 | gain_solve, worst stage | at most 0.3 % | 0.023 % | 0.062 % | 0.020 % | met |
-| gain_solve_mismatch, worst stage in each of ten samples at tt | at most 0.3 % | 0.093 to 0.165 % | | | met |
+| gain_solve, extracted, worst stage | at most 0.3 % | 0.073 % | 0.071 % | 0.042 % | met |
+| gain_solve_mismatch, worst stage in each of ten samples at tt, extracted | at most 0.3 % | 0.063 to 0.334 % | | | missed (signoff/pending) |
+| summing_node_capacitance (project), extracted mdac_cal | at most 1.5 units | | worst 1.356 units | | met |
 | toggle (project), A and B toggled | at most 0.05 % | 0.0047 % | 0.0020 % | 0.0060 % | met |
-| toggle_cd (project), R_CD toggled | at most 50 ppm | 23.7 ppm | 34.1 ppm | 31.8 ppm | met |
+| toggle_cd (project), R_CD toggled, extracted | at most 50 ppm | | worst 36.4 ppm | | met |
 | memory (project) | at most 0.05 % | 0.0045 % | 0.0032 % | 0.0011 % | met |
-| supply_ripple, worst of nominal and the 3-sigma amplifier case | at most 0.78 mV | 0.152 mV | 0.239 mV | 0.157 mV | met; to be judged on the extracted stage 1 |
+| supply_ripple, worst of nominal and the 3-sigma amplifier case, extracted | at most 0.78 mV | | worst 0.246 mV | | met |
 | comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.8 and 30.3 mV | | | met |
 | offset_systematic_high and _low (project) | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | met |
-| stability_differential and _common_mode | at least 60 and 45 deg | 67.9 and 103.9 deg | 67.5 and 97.2 deg | 69.1 and 104.7 deg | met |
+| stability_differential and _common_mode, extracted amplifier | at least 60 and 45 deg | | worst 65.9 and 96.5 deg | | met |
 | bias_startup | at most 5 us | 1.07 us | 0.75 us | 1.35 us | met |
 | noise_estimate (stretch) | | 270 uV rms | 233 uV rms | 309 uV rms | estimate |
 | sndr, logic and flow rows | | | | | pending, not built |
