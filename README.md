@@ -20,7 +20,7 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 9c0b2b1 on 2026-12-22 (8 cores, empty
+The figures below are from `.ci/run` on a clean clone of commit 3f7b0a0 on 2026-12-22 (8 cores, empty
 HOME, nothing else running), with ota_cal and mdac_cal of stages 1 to 3 extracted from the drawn core and
 the other cells on the schematic. That run ended SIGNOFF FAIL after 43.0 minutes, because
 gain_solve_mismatch missed (listed since in signoff/pending), so it did not reach ota_cal.toml and
