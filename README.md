@@ -27,6 +27,10 @@ gain_solve_mismatch missed (listed since in signoff/pending), so it did not reac
 mdac_cal.toml; those two passed in `signoff run` alone on the same layout. No clean-clone run has been
 made since.
 
+Rows marked extracted carry that run's figures (the worst over the corners where one value is given). The
+other rows still show the schematic figures of the clean-clone run of commit 5ca6ef6 and were not updated
+from the run of 3f7b0a0.
+
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | convert_typical, convert_every_corner (project): codes against an ideal quantizer of the inputs where stage 1 samples them, one 16-sample chunk | at most 1.0 LSB rms | 0.612 | worst 0.661 over the corners | | met |
@@ -56,14 +60,15 @@ of the architecture's "Simulation budget" (CPU-minutes with the cores shared):
 
 | Bench | Runs | CPU-minutes | Budget at the end |
 |---|---|---|---|
-| convert | three corners, each with delta, three weight decks reading each level once and one 16-sample chunk | 72 | 110 |
-| gainsolve | three corners (89) and ten mismatch samples at tt (120) | 209 | 200 (signoff/pending, gainsolve_cost) |
-| psrr | three corners, nominal and 3-sigma case, quiet and rippled | 31 | 50 |
-| settle | three corners | 11 | 20 |
-| offset, stability, startup, noise, the bias fault, unit tests | as listed | 10 | 30 |
-| Total | | 333, 43.8 minutes wall | 540, at most 85 minutes |
+| convert | three corners, each with delta, three weight decks reading each level once and one 16-sample chunk | 69 | 110 |
+| gainsolve | three corners and ten mismatch samples at tt | 210 | 200 (signoff/pending, gainsolve_cost) |
+| psrr | three corners, nominal and 3-sigma case, quiet and rippled | 29 | 50 |
+| settle | three corners | 10 | 20 |
+| offset, stability, startup, noise, sumcap, both faults, unit tests | as listed | not counted by the benches | 30 |
+| Total | | 318 for the four benches above, 330 CPU-minutes of the whole run, 43.0 minutes wall | 540, at most 85 minutes |
 
-The converter chunk ran at 27.8 to 28.7 CPU-seconds a clock period and settle at slow at about 10 a period,
+The converter chunk and settle figures per period below are from the schematic run of commit 5ca6ef6; the
+run of 3f7b0a0 was not read for them. The converter chunk ran at 27.8 to 28.7 CPU-seconds a clock period and settle at slow at about 10 a period,
 power-up included. Rows and budgets not met are listed with their reasons in `signoff/pending`.
 
 ## Blocks
@@ -116,7 +121,8 @@ instance, as the schematic holds it. The other cells are simulated as schematics
 Each cell passes the kit's KLayout DRC deck, Magic's own rules (make layout fails on any error) and LVS
 in Magic and netgen, in signoff/ota_cal.toml and signoff/mdac_cal.toml, whose rows hold the amplifier's
 open-loop gain in its stage network (39.2 to 43.5 dB, limit 35 to 45) and mdac_cal's summing-node
-capacitance beyond its capacitors (1.04 to 1.27 units, limit 1.5). The plots are doc/layout_ota_cal.png and
+capacitance beyond its capacitors (1.11 to 1.36 units, limit 1.5), extracted, from `signoff run` of each
+configuration on the layout of commit 3f7b0a0 (2026-12-22), outside CI. The plots are doc/layout_ota_cal.png and
 doc/layout_mdac_cal.png.
 
 ## Use
