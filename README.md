@@ -24,8 +24,8 @@ The figures below are from `.ci/run` on a clean clone of commit 3f7b0a0 on 2026-
 HOME, nothing else running), with ota_cal and mdac_cal of stages 1 to 3 extracted from the drawn core and
 the other cells on the schematic. That run ended SIGNOFF FAIL after 43.0 minutes, because
 gain_solve_mismatch missed (listed since in signoff/pending), so it did not reach ota_cal.toml and
-mdac_cal.toml; those two passed in `signoff run` alone on the same layout. No clean-clone run has been
-made since.
+mdac_cal.toml; those two passed in `signoff run` alone on the same layout. No later run is read into
+this table.
 
 Rows marked extracted carry that run's figures (the worst over the corners where one value is given). The
 other rows still show the schematic figures of the clean-clone run of commit 5ca6ef6 and were not updated
@@ -40,9 +40,9 @@ from the run of 3f7b0a0.
 | settling and settling_every_configuration (project), extracted | at most 0.1 % and 0.02 % | | worst 0.0043 % | | met |
 | common_mode_move (project): over the last 8 ns of amplify | at most 0.2 mV | 0.063 mV | 0.123 mV | 0.047 mV | met |
 | common_mode_centre (project): output common mode from vcm | within 10 mV | +1.9 mV | +2.0 mV | -3.9 mV | met |
-| gain_solve, worst stage | at most 0.3 % | 0.023 % | 0.062 % | 0.020 % | met |
-| gain_solve, extracted, worst stage | at most 0.3 % | 0.073 % | 0.071 % | 0.042 % | met |
-| gain_solve_mismatch, worst stage in each of ten samples at tt, extracted | at most 0.3 % | 0.063 to 0.334 % | | | missed (signoff/pending) |
+| gain_solve, worst stage, schematic, solved with the unit counts and delta_k | at most 0.3 % | 0.023 % | 0.062 % | 0.020 % | met |
+| gain_solve, extracted, worst stage, solved with the drawn plates and delta_k of each corner | at most 0.3 % | 0.073 % | 0.071 % | 0.042 % | met |
+| gain_solve_mismatch, worst stage in each of ten samples at tt, extracted, solved with the drawn plates and delta_k read in each sample's own draw | at most 0.3 % | 0.063 to 0.334 % | | | missed (signoff/pending) |
 | summing_node_capacitance (project), extracted mdac_cal | at most 1.5 units | | worst 1.356 units | | met |
 | toggle (project), A and B toggled | at most 0.05 % | 0.0047 % | 0.0020 % | 0.0060 % | met |
 | toggle_cd (project), R_CD toggled, extracted | at most 50 ppm | | worst 36.4 ppm | | met |
@@ -94,6 +94,16 @@ The configurations of a calibrated stage are set by k and s:
 | 0 | 0 | B | C3, C4 | C3 | C4 | 2 |
 | 1 | 0 | C | C2, C4 | C1 (reset to the shorted outputs while sampling) | C2, C4 at zero | 1.25 |
 | 1 | 1 | D | as C, with C3 on the summing node | C1 | C2 | 1.25 |
+
+The gain solve does not use these unit counts. It takes each configuration's feedback capacitance, ideal
+gain and summing-node capacitance as drawn, which the delta deck reads from the extracted mdac_cal at each
+corner and gainsolve prints, and the calibration engine is to carry them as constants. With the unit counts
+the solve is 0.71 to 0.90 % off on the drawn core (gainsolve in signoff sim at the three corners before the
+solve took the plates, 2026-12-22; Design failures, "Capacitor ratios as drawn"). Which corner's set the
+engine carries is not chosen: each gain_solve figure under Results solves a corner with that corner's own
+readings, and a solve with one set at every corner has not been run. A mismatch sample now reads the set on
+the nominal models of its corner, without its own draw (radix.stagebench.deltas); the mismatch figures under
+Results are from the run before that change.
 
 ## Drawn core
 
