@@ -24,8 +24,9 @@ The figures below are from `.ci/run` on a clean clone of commit 3f7b0a0 on 2026-
 HOME, nothing else running), with ota_cal and mdac_cal of stages 1 to 3 extracted from the drawn core and
 the other cells on the schematic. That run ended SIGNOFF FAIL after 43.0 minutes, because
 gain_solve_mismatch missed (listed since in signoff/pending), so it did not reach ota_cal.toml and
-mdac_cal.toml; those two passed in `signoff run` alone on the same layout. No later run is read into
-this table.
+mdac_cal.toml; those two passed in `signoff run` alone on the same layout. The gain_solve_mismatch row
+alone is from the later `.ci/run` on a clean clone of commit 3d1ab72 on 2026-12-23 (same machine and
+settings, SIGNOFF OPEN after 44.7 minutes); no other row was updated from that run.
 
 Rows marked extracted carry that run's figures (the worst over the corners where one value is given). The
 other rows still show the schematic figures of the clean-clone run of commit 5ca6ef6 and were not updated
@@ -42,7 +43,7 @@ from the run of 3f7b0a0.
 | common_mode_centre (project): output common mode from vcm | within 10 mV | +1.9 mV | +2.0 mV | -3.9 mV | met |
 | gain_solve, worst stage, schematic, solved with the unit counts and delta_k | at most 0.3 % | 0.023 % | 0.062 % | 0.020 % | met |
 | gain_solve, extracted, worst stage, solved with the drawn plates and delta_k of each corner | at most 0.3 % | 0.073 % | 0.071 % | 0.042 % | met |
-| gain_solve_mismatch, worst stage in each of ten samples at tt, extracted, solved with the drawn plates and delta_k read in each sample's own draw | at most 0.3 % | 0.063 to 0.334 % | | | missed (signoff/pending) |
+| gain_solve_mismatch, worst stage in each of ten samples at tt, extracted, solved with the drawn plates and delta_k read on the nominal models (run of 3d1ab72) | at most 0.3 % | 0.132 to 0.312 % | | | missed (signoff/pending) |
 | summing_node_capacitance (project), extracted mdac_cal | at most 1.5 units | | worst 1.356 units | | met |
 | toggle (project), A and B toggled | at most 0.05 % | 0.0047 % | 0.0020 % | 0.0060 % | met |
 | toggle_cd (project), R_CD toggled, extracted | at most 50 ppm | | worst 36.4 ppm | | met |
@@ -101,9 +102,8 @@ corner and gainsolve prints, and the calibration engine is to carry them as cons
 the solve is 0.71 to 0.90 % off on the drawn core (gainsolve in signoff sim at the three corners before the
 solve took the plates, 2026-12-22; Design failures, "Capacitor ratios as drawn"). Which corner's set the
 engine carries is not chosen: each gain_solve figure under Results solves a corner with that corner's own
-readings, and a solve with one set at every corner has not been run. A mismatch sample now reads the set on
-the nominal models of its corner, without its own draw (radix.stagebench.deltas); the mismatch figures under
-Results are from the run before that change.
+readings, and a solve with one set at every corner has not been run. A mismatch sample reads the set on the
+nominal models of its corner, without its own draw (radix.stagebench.deltas).
 
 ## Drawn core
 
