@@ -401,3 +401,15 @@ summing node in amplify. The park and hold switches of C1 and C2 are now 4 um on
 which added 0.08 units to the summing node in A. An 8 um pmos on the n half against the 4 um nmos left the
 zero pair's halves with unequal junctions, and toggle_cd read 83 ppm at tt where equal widths read 36 ppm
 (gainsolve and scratch decks on the drawn core, 2026-12-22).
+
+Gain solve in the mismatch samples of the drawn core
+----------------------------------------------------
+In the clean-clone CI of commit 3f7b0a0 the ten samples read 0.063 to 0.334 %, three over the
+specification's 0.3 %: each sample read the plates and delta_k on its own random draw, which the solve
+took as the drawn ratios. The delta deck now reads them on the nominal models (stagebench.nominal_header),
+and the clean-clone CI of commit 3d1ab72 (2026-12-23) read 0.132 to 0.312 %, stage 2 of sample 7 over. All
+30 errors are positive, mean +0.140 % against +0.051 % over the stages at tt. From the printed ratios:
+stages 1 and 2 of every sample read R_CD 1.001383 to 1.001592 against 1.001600 and 1.001631 at tt, so the
+solve finds A at 115 to 127 where tt finds 113 to 115; stage 3 reads 1.001645 to 1.001708 and A 109 to
+112, as at tt. The cause is not found and no fix is made: no inner node of a sample has been saved or read
+(signoff/pending).

@@ -20,40 +20,33 @@ and time-interleaved analog-to-digital converters* (K. El-Sankary, doctoral thes
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 3f7b0a0 on 2026-12-22 (8 cores, empty
-HOME, nothing else running), with ota_cal and mdac_cal of stages 1 to 3 extracted from the drawn core and
-the other cells on the schematic. That run ended SIGNOFF FAIL after 43.0 minutes, because
-gain_solve_mismatch missed (listed since in signoff/pending), so it did not reach ota_cal.toml and
-mdac_cal.toml; those two passed in `signoff run` alone on the same layout. The gain_solve_mismatch row
-alone is from the later `.ci/run` on a clean clone of commit 3d1ab72 on 2026-12-23 (same machine and
-settings, SIGNOFF OPEN after 44.7 minutes); no other row was updated from that run.
-
-Rows marked extracted carry that run's figures (the worst over the corners where one value is given). The
-other rows still show the schematic figures of the clean-clone run of commit 5ca6ef6 and were not updated
-from the run of 3f7b0a0.
+The figures below are from `.ci/run` on a clean clone of commit 3d1ab72 on 2026-12-23 (8 cores, empty
+HOME, nothing else running), which exited 0 after 44.7 minutes: adc.toml ended SIGNOFF OPEN, with every
+failing item listed in signoff/pending, and ota_cal.toml and mdac_cal.toml ended SIGNOFF PASS. Every
+bench that holds ota_cal or mdac_cal simulates stage 1 to 3's copies extracted from the drawn core
+(capacitance only); the other cells are simulated as schematics.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| convert_typical, convert_every_corner (project): codes against an ideal quantizer of the inputs where stage 1 samples them, one 16-sample chunk | at most 1.0 LSB rms | 0.612 | worst 0.661 over the corners | | met |
+| convert_typical, convert_every_corner (project): codes against an ideal quantizer of the inputs where stage 1 samples them, one 16-sample chunk | at most 1.0 LSB rms | 0.612 | 0.661 | 0.661 | met |
 | convert: codes against the model | at most 1.0 LSB rms | | | | pending, no model |
-| analog_power | at most 1.2 mW | 1.047 mW | | | met (judged at tt) |
-| reference_move_convert and reference_move_gain (project): vcm, t55, t65 from idle | at most 1 mV | 0.116 and 0.111 mV | 0.065 and 0.094 mV | 0.183 and 0.127 mV | met |
-| settling and settling_every_configuration (project), extracted | at most 0.1 % and 0.02 % | | worst 0.0043 % | | met |
-| common_mode_move (project): over the last 8 ns of amplify | at most 0.2 mV | 0.063 mV | 0.123 mV | 0.047 mV | met |
-| common_mode_centre (project): output common mode from vcm | within 10 mV | +1.9 mV | +2.0 mV | -3.9 mV | met |
-| gain_solve, worst stage, schematic, solved with the unit counts and delta_k | at most 0.3 % | 0.023 % | 0.062 % | 0.020 % | met |
-| gain_solve, extracted, worst stage, solved with the drawn plates and delta_k of each corner | at most 0.3 % | 0.073 % | 0.071 % | 0.042 % | met |
-| gain_solve_mismatch, worst stage in each of ten samples at tt, extracted, solved with the drawn plates and delta_k read on the nominal models (run of 3d1ab72) | at most 0.3 % | 0.132 to 0.312 % | | | missed (signoff/pending) |
-| summing_node_capacitance (project), extracted mdac_cal | at most 1.5 units | | worst 1.356 units | | met |
-| toggle (project), A and B toggled | at most 0.05 % | 0.0047 % | 0.0020 % | 0.0060 % | met |
-| toggle_cd (project), R_CD toggled, extracted | at most 50 ppm | | worst 36.4 ppm | | met |
-| memory (project) | at most 0.05 % | 0.0045 % | 0.0032 % | 0.0011 % | met |
-| supply_ripple, worst of nominal and the 3-sigma amplifier case, extracted | at most 0.78 mV | | worst 0.246 mV | | met |
+| analog_power | at most 1.2 mW | 1.057 mW | | | met (judged at tt) |
+| reference_move_convert and reference_move_gain (project): vcm, t55, t65 from idle | at most 1 mV | 0.121 and 0.112 mV | 0.069 and 0.094 mV | 0.199 and 0.127 mV | met |
+| settling and settling_every_configuration (project) | at most 0.1 % and 0.02 % | 0.0016 % | 0.0043 % | 0.0008 % | met |
+| common_mode_move (project): over the last 8 ns of amplify | at most 0.2 mV | 0.032 mV | 0.131 mV | 0.040 mV | met |
+| common_mode_centre (project): output common mode from vcm | within 10 mV | +2.1 mV | +2.6 mV | -4.3 mV | met |
+| gain_solve, worst stage, solved with the drawn plates and delta_k of each corner | at most 0.3 % | 0.073 % | 0.071 % | 0.042 % | met |
+| gain_solve_mismatch, worst stage in each of ten samples at tt, solved with the drawn plates and delta_k of the nominal tt models | at most 0.3 % | 0.132 to 0.312 % | | | missed (signoff/pending) |
+| summing_node_capacitance (project), mdac_cal | at most 1.5 units | 1.219 units | 1.107 units | 1.356 units | met |
+| toggle (project), A and B toggled | at most 0.05 % | 0.0054 % | 0.0084 % | 0.0034 % | met |
+| toggle_cd (project), R_CD toggled | at most 50 ppm | 36.4 ppm | 28.2 ppm | 4.6 ppm | met |
+| memory (project) | at most 0.05 % | 0.0055 % | 0.0029 % | 0.0014 % | met |
+| supply_ripple, worst of nominal and the 3-sigma amplifier case | at most 0.78 mV | 0.150 mV | 0.246 mV | 0.152 mV | met |
 | comparator_offset_high and _low, 3 sigma about the mean, 30 samples | within 60 mV | 29.8 and 30.3 mV | | | met |
 | offset_systematic_high and _low (project) | within 20 mV | 0.73 mV | 0.73 mV | 1.03 mV | met |
-| stability_differential and _common_mode, extracted amplifier | at least 60 and 45 deg | | worst 65.9 and 96.5 deg | | met |
+| stability_differential and _common_mode | at least 60 and 45 deg | 66.2 and 102.8 deg | 65.9 and 96.5 deg | 67.5 and 103.9 deg | met |
 | bias_startup | at most 5 us | 1.07 us | 0.75 us | 1.35 us | met |
-| noise_estimate (stretch) | | 270 uV rms | 233 uV rms | 309 uV rms | estimate |
+| noise_estimate (stretch) | | 266 uV rms | 229 uV rms | 304 uV rms | estimate |
 | sndr, logic and flow rows | | | | | pending, not built |
 
 CPU time of each bench in that run, from the benches' own counts of their ngspice runs, beside the budget
@@ -61,16 +54,15 @@ of the architecture's "Simulation budget" (CPU-minutes with the cores shared):
 
 | Bench | Runs | CPU-minutes | Budget at the end |
 |---|---|---|---|
-| convert | three corners, each with delta, three weight decks reading each level once and one 16-sample chunk | 69 | 110 |
-| gainsolve | three corners and ten mismatch samples at tt | 210 | 200 (signoff/pending, gainsolve_cost) |
+| convert | three corners, each with delta, three weight decks reading each level once and one 16-sample chunk | 73 | 110 |
+| gainsolve | three corners (98) and ten mismatch samples at tt (118) | 217 | 200 (signoff/pending, gainsolve_cost) |
 | psrr | three corners, nominal and 3-sigma case, quiet and rippled | 29 | 50 |
 | settle | three corners | 10 | 20 |
 | offset, stability, startup, noise, sumcap, both faults, unit tests | as listed | not counted by the benches | 30 |
-| Total | | 318 for the four benches above, 330 CPU-minutes of the whole run, 43.0 minutes wall | 540, at most 85 minutes |
+| Total | | 329 for the four benches above, 342 CPU-minutes of the whole run, 44.7 minutes wall | 540, at most 85 minutes |
 
-The converter chunk and settle figures per period below are from the schematic run of commit 5ca6ef6; the
-run of 3f7b0a0 was not read for them. The converter chunk ran at 27.8 to 28.7 CPU-seconds a clock period and settle at slow at about 10 a period,
-power-up included. Rows and budgets not met are listed with their reasons in `signoff/pending`.
+In the same run the converter chunk ran at 29.1 to 29.7 CPU-seconds a clock period (cpu_s_per_period of
+convert). Rows and budgets not met are listed with their reasons in `signoff/pending`.
 
 ## Blocks
 
@@ -131,9 +123,8 @@ instance, as the schematic holds it. The other cells are simulated as schematics
 Each cell passes the kit's KLayout DRC deck, Magic's own rules (make layout fails on any error) and LVS
 in Magic and netgen, in signoff/ota_cal.toml and signoff/mdac_cal.toml, whose rows hold the amplifier's
 open-loop gain in its stage network (39.2 to 43.5 dB, limit 35 to 45) and mdac_cal's summing-node
-capacitance beyond its capacitors (1.11 to 1.36 units, limit 1.5), extracted, from `signoff run` of each
-configuration on the layout of commit 3f7b0a0 (2026-12-22), outside CI. The plots are doc/layout_ota_cal.png and
-doc/layout_mdac_cal.png.
+capacitance beyond its capacitors (1.11 to 1.36 units, limit 1.5), extracted, in the clean-clone CI run
+of commit 3d1ab72 (2026-12-23). The plots are doc/layout_ota_cal.png and doc/layout_mdac_cal.png.
 
 ## Use
 
