@@ -94,8 +94,7 @@ corner and gainsolve prints, and the calibration engine is to carry them as cons
 the solve is 0.71 to 0.90 % off on the drawn core (gainsolve in signoff sim at the three corners before the
 solve took the plates, 2026-12-22; Design failures, "Capacitor ratios as drawn"). Which corner's set the
 engine carries is not chosen: each gain_solve figure under Results solves a corner with that corner's own
-readings, and a solve with one set at every corner has not been run. A mismatch sample reads the set on the
-nominal models of its corner, without its own draw (radix.stagebench.deltas).
+readings, and a solve with one set at every corner has not been run.
 
 ## Drawn core
 
